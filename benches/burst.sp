@@ -1,0 +1,33 @@
+Dashu burst bench: the whole circuit from enable, in the sequencer's order
+*
+* Everything starts at rest with the enable low and the park requested. The
+* run ends after about thirty carrier cycles; scripts/burst_post.tcl counts
+* the zero-voltage cycles among the last eight and times the first one.
+
+.param ten=0.2u
+.param after=1
+.param vcm=0
+.param vc3=0
+
+vsup_hv vhv 0 {vhv}
+vsup_dd vdd 0 {vdd}
+vsup_bench vdd_bench 0 {vdd}
+
+.include sequence.spice
+.include fixture.spice
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save bias_en out xcore.gp xcore.gn vhv i(v.xload.vim)
+tran 0.1n 34u 0 0.5n
+let en = v(bias_en)
+let gp = v(xcore.gp)
+let gn = v(xcore.gn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+let irm = i(v.xload.vim)
+wrdata burst.dat en out gp gn vhv irm
+.endc
+.end

@@ -1,0 +1,20 @@
+* Source buffers, core and load shared by the whole-circuit benches
+*
+* The deck supplies vhv, vdd (the core's control supply), vdd_bench (the
+* buffers' own supply, kept apart so that its current is not counted) and
+* the sources en_src, pp_src and pn_src.
+
+* kit buffers give the core's inputs a real source impedance and edge
+xbuf_en bias_en en_src vdd_bench 0 sg13g2_buf_1
+xbuf_p phase_p pp_src vdd_bench 0 sg13g2_buf_1
+xbuf_n phase_n pn_src vdd_bench 0 sg13g2_buf_1
+
+xcore bias_en phase_p phase_n out vdd vhv 0 dashu_core
+
+* load current meter, then the transducer
+vload out load 0
+xload load 0 dashu_transducer vcm={vcm} vc3={vc3}
+
+.include transducer.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../ip/dashu_core.spice

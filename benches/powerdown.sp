@@ -1,0 +1,54 @@
+Dashu powerdown bench: idle current from both supplies
+*
+* Each case starts at rest with the phases frozen in one quarter (P on, N on
+* as in the park, or dead) and then either drops the enable at 0.5 us or
+* lets vdd fall over 1 us from 0.5 us with vhv held. The last case has vhv
+* with no vdd at all, as at power-up. The idle current is the mean of the
+* last 500 ns of each 5 us case, taken by scripts/powerdown_post.tcl.
+
+.param pfreeze=1
+.param nfreeze=0
+.param enable_after=0
+.param vdd_before=1
+.param vdd_after=1
+.param vcm=0
+.param vc3=0
+
+vsup_hv vhv 0 {vhv}
+vsup_dd vdd 0 pwl(0 {vdd*vdd_before} 0.5u {vdd*vdd_before} 1.5u {vdd*vdd_after})
+vsup_bench vdd_bench 0 pwl(0 {vdd*vdd_before} 0.5u {vdd*vdd_before} 1.5u {vdd*vdd_after})
+ven en_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5005u {vdd*enable_after})
+vpp pp_src 0 {vdd*pfreeze}
+vpn pn_src 0 {vdd*nfreeze}
+
+.include fixture.spice
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save xcore.gp xcore.gn vhv i(vsup_hv) i(vsup_dd)
+set names = ( enable_p enable_park enable_dead vdd_p vdd_park vdd_dead no_vdd )
+set pfreeze = ( 1 0 0 1 0 0 0 )
+set nfreeze = ( 0 1 0 0 1 0 0 )
+set enable_after = ( 0 0 0 1 1 1 1 )
+set vdd_before = ( 1 1 1 1 1 1 0 )
+set vdd_after = ( 1 1 1 0 0 0 0 )
+foreach index 1 2 3 4 5 6 7
+  alterparam pfreeze = $pfreeze[$index]
+  alterparam nfreeze = $nfreeze[$index]
+  alterparam enable_after = $enable_after[$index]
+  alterparam vdd_before = $vdd_before[$index]
+  alterparam vdd_after = $vdd_after[$index]
+  reset
+  tran 0.1n 5u 0 0.5n
+  let gp = v(xcore.gp)
+  let gn = v(xcore.gn)
+  let ihv = -i(vsup_hv)
+  let ivdd = -i(vsup_dd)
+  wrdata powerdown_$names[$index].dat ihv ivdd gp gn vhv
+end
+.endc
+.end

@@ -1,0 +1,41 @@
+# Power-down current, worst over the cases of the powerdown bench
+source [file join [file dirname [info script]] measure.tcl]
+
+set paths [expr {$argc ? $argv : [lsort [glob -nocomplain -directory $env(SIGNOFF_DIR) powerdown_*.dat]]}]
+if {[llength $paths] == 0} {
+    error "no powerdown case was written"
+}
+
+# Idle current is the mean of the last 500 ns of each case, from a transient,
+# because an operating point can leave a latch metastable.
+set totals {}
+set gates {}
+set worst_case {}
+set worst_total -Inf
+foreach path $paths {
+    set case [file rootname [file tail $path]]
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set end [lindex $times end]
+    set from [expr {$end - 500e-9}]
+    set high [measure::mean $times [measure::column $table ihv] $from $end]
+    set low [measure::mean $times [measure::column $table ivdd] $from $end]
+    set total [expr {$high + $low}]
+    set supply [measure::value_at $times [measure::column $table vhv] $end]
+    set gp [measure::value_at $times [measure::column $table gp] $end]
+    set gn [measure::value_at $times [measure::column $table gn] $end]
+    measure::report ${case}_idd_ua [expr {1e6 * $total}]
+    measure::report ${case}_hv_ua [expr {1e6 * $high}]
+    measure::report ${case}_vdd_ua [expr {1e6 * $low}]
+    lappend totals $total
+    lappend gates [expr {$supply - $gp}] $gn
+    if {$total > $worst_total} {
+        set worst_total $total
+        set worst_case [list $high $low]
+    }
+}
+
+measure::report idd_ua [expr {1e6 * [measure::worst $totals max]}]
+measure::report idd_hv_ua [expr {1e6 * [lindex $worst_case 0]}]
+measure::report idd_vdd_ua [expr {1e6 * [lindex $worst_case 1]}]
+measure::report gate_on_v [measure::worst $gates max]

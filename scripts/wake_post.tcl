@@ -1,0 +1,65 @@
+# Wake-up figures, worst over the cases of the wake bench
+source [file join [file dirname [info script]] measure.tcl]
+
+set paths [expr {$argc ? $argv : [lsort [glob -nocomplain -directory $env(SIGNOFF_DIR) wake_*.dat]]}]
+if {[llength $paths] == 0} {
+    error "no wake case was written"
+}
+
+set settles {}
+set edges {}
+set overlaps {}
+set peaks {}
+foreach path $paths {
+    set case [file rootname [file tail $path]]
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set enable [measure::column $table en]
+    set start [lindex [measure::crossings $times $enable [expr {0.5 * [measure::peak $enable]}] rise] 0]
+    if {$start eq ""} {
+        error "$case: the enable never rises"
+    }
+
+    # Reference settling: the last time the current lies outside 5% of its
+    # final value, taken as the mean of the last 100 ns.
+    set current [measure::column $table iref]
+    set end [lindex $times end]
+    set final [measure::mean $times $current [expr {$end - 100e-9}] $end]
+    if {$final <= 0} {
+        error "$case: the reference carries no current at the end"
+    }
+    set settled $start
+    foreach t $times i $current {
+        if {$t > $start && abs($i - $final) > 0.05 * $final} {
+            set settled $t
+        }
+    }
+    if {$settled > $end - 100e-9} {
+        error "$case: the reference has not settled by the end of the run"
+    }
+
+    # First switch-node edge, in either direction.
+    set out [measure::column $table out]
+    set supply [measure::column $table vhv]
+    set half [expr {0.5 * [measure::value_at $times $supply $start]}]
+    set edge [lindex [measure::crossings $times $out $half both $start] 0]
+    if {$edge eq ""} {
+        error "$case: the switch node never crosses half the supply"
+    }
+
+    set overlap [measure::overlap_time $table 1.0]
+    set peak [measure::peak [measure::column $table ihv]]
+    measure::report ${case}_bias_settle_us [expr {1e6 * ($settled - $start)}]
+    measure::report ${case}_first_edge_us [expr {1e6 * ($edge - $start)}]
+    measure::report ${case}_overlap_ns [expr {1e9 * $overlap}]
+    measure::report ${case}_ihv_peak_ma [expr {1e3 * $peak}]
+    lappend settles [expr {$settled - $start}]
+    lappend edges [expr {$edge - $start}]
+    lappend overlaps $overlap
+    lappend peaks $peak
+}
+
+measure::report bias_settle_us [expr {1e6 * [measure::worst $settles max]}]
+measure::report first_edge_us [expr {1e6 * [measure::worst $edges max]}]
+measure::report overlap_ns [expr {1e9 * [measure::worst $overlaps max]}]
+measure::report ihv_peak_ma [expr {1e3 * [measure::worst $peaks max]}]

@@ -1,0 +1,208 @@
+# Writes the synthetic waveform files (*.dat, not committed) in this folder:
+# tclsh make_cases.tcl
+#
+# Each file has the columns of an ngspice wrdata table, so the measurement
+# scripts read them exactly as they read a bench's output.
+
+cd [file dirname [file normalize [info script]]]
+set pi [expr {acos(-1)}]
+set supply 3.0
+set resistance 31.88
+set period [expr {4.0 / 3.928e6}]
+set omega [expr {2.0 * $pi / $period}]
+
+proc write_table {name header rows} {
+    set channel [open $name w]
+    puts $channel " [join $header {  }]"
+    foreach row $rows {
+        set fields {}
+        foreach value $row {
+            lappend fields [format %.9e $value]
+        }
+        puts $channel " [join $fields {  }]"
+    }
+    close $channel
+}
+
+# Ideal class DE switch node, angle zero at the P switch's turn-on.
+proc node {theta} {
+    global pi supply
+    set theta [expr {fmod($theta, 2 * $pi)}]
+    if {$theta < 0} {
+        set theta [expr {$theta + 2 * $pi}]
+    }
+    if {$theta < $pi / 2} {
+        return $supply
+    } elseif {$theta < $pi} {
+        return [expr {$supply * (1 + cos($theta))}]
+    } elseif {$theta < 1.5 * $pi} {
+        return 0.0
+    }
+    return [expr {$supply * cos($theta)}]
+}
+
+# Gate and phase waveforms: level high between on and off, 2 ns ramps.
+proc pulse {t on off level period} {
+    set t [expr {fmod($t, $period)}]
+    if {$t < 0} {
+        set t [expr {$t + $period}]
+    }
+    set ramp 2e-9
+    foreach {a b} [list $on $off] {}
+    set inside {}
+    foreach shift [list 0 $period [expr {-$period}]] {
+        set a1 [expr {$a + $shift}]
+        set b1 [expr {$b + $shift}]
+        if {$t >= $a1 && $t < $a1 + $ramp} {
+            return [expr {$level * ($t - $a1) / $ramp}]
+        }
+        if {$t >= $a1 + $ramp && $t < $b1} {
+            return $level
+        }
+        if {$t >= $b1 && $t < $b1 + $ramp} {
+            return [expr {$level * (1 - ($t - $b1) / $ramp)}]
+        }
+    }
+    return 0.0
+}
+
+# Power bench cases
+#
+# power_ideal: lossless switches turning on exactly at zero voltage, the
+# supplies delivering the fundamental power over 0.9, phase sources 20 ns ahead
+# of both gates.
+# power_offset: the P gate reaches 0.5 V where the node is 10% short of the
+# supply and the N gate where it is 5% above ground, on-resistances of 2 ohm
+# (P) and 1.5 ohm (N), phase sources 25 ns ahead of the P gate and 20 ns ahead
+# of the N gate.
+proc power_case {name pangle nangle pdelay ndelay pron nron {sag 0}} {
+    global pi supply resistance period omega
+    set current [expr {$supply / ($pi * $resistance)}]
+    set pout [expr {0.5 * $current * $current * $resistance}]
+    set ramp 2e-9
+    set crossing [expr {$ramp * 0.5 / $supply}]
+    set pon [expr {$pangle / $omega - $crossing}]
+    set non [expr {$nangle / $omega - $crossing}]
+    set quarter [expr {$period / 4}]
+    set rows {}
+    set steps 2000
+    for {set index 0} {$index <= 6 * $steps} {incr index} {
+        set t [expr {$index * $period / $steps}]
+        set theta [expr {$omega * $t}]
+        set i [expr {$current * sin($theta)}]
+        set v [expr {[node $theta] * (1 - $sag * floor($t / $period))}]
+        if {$i > 0 && $v >= $supply} {
+            set v [expr {$v - $pron * $i}]
+        } elseif {$i < 0 && $v <= 0} {
+            set v [expr {$v - $nron * $i}]
+        }
+        set gp [expr {$supply - [pulse $t $pon [expr {$pon + $quarter}] $supply $period]}]
+        set gn [pulse $t $non [expr {$non + $quarter}] $supply $period]
+        set phase_p [pulse $t [expr {$pon - $pdelay}] [expr {$pon - $pdelay + $quarter}] 1.2 $period]
+        set phase_n [pulse $t [expr {$non - $ndelay}] [expr {$non - $ndelay + $quarter}] 1.2 $period]
+        lappend rows [list $t $phase_p $phase_n $v $gp $gn $supply [expr {$pout / 0.9}] \
+            [expr {$resistance * $i}] $i $i]
+    }
+    write_table $name {time phase_p phase_n out gp gn vhv psupply vrm irm iload} $rows
+}
+
+power_case power_ideal.dat 0 $pi 20e-9 20e-9 0 0
+power_case power_offset.dat [expr {-acos(0.9)}] [expr {acos(-0.95)}] 25e-9 20e-9 2.0 1.5
+
+# power_drift: the ideal case with the node's swing shrinking by 1% a cycle,
+# a run that has not settled.
+power_case power_drift.dat 0 $pi 20e-9 20e-9 0 0 0.01
+
+# Burst bench case
+#
+# The enable rises at 0.3 us. Twelve cycles start at 1 us; each is listed by
+# the node's distance from the rail, in percent of the supply, at the P and
+# the N turn-on. Cycle 4 is the first with both at or under 10%, and the last
+# eight hold one cycle (the tenth) at 11%, so seven count.
+set percents {{40 35} {25 18} {12 9} {8 6} {5 4} {3 2} {2 2} {2 1} {1 1} {11 1} {1 1} {1 1}}
+set points {}
+set gates {}
+set ramp 2e-9
+set crossing [expr {$ramp * 0.5 / $supply}]
+set t0 1e-6
+set index 0
+foreach pair $percents {
+    lassign $pair pp np
+    set pt [expr {$t0 + $index * $period}]
+    set nt [expr {$pt + $period / 2}]
+    lappend points [list [expr {$pt + $crossing}] [expr {$supply * (1 - $pp / 100.0)}]]
+    lappend points [list [expr {$pt + $crossing + 20e-9}] $supply]
+    lappend points [list [expr {$nt + $crossing}] [expr {$supply * $np / 100.0}]]
+    lappend points [list [expr {$nt + $crossing + 20e-9}] 0.0]
+    lappend gates [list $pt $nt]
+    incr index
+}
+set rows {}
+set step 1e-9
+set last [expr {$t0 + 12 * $period + 100e-9}]
+set position 0
+for {set t 0.0} {$t <= $last} {set t [expr {$t + $step}]} {
+    set en [expr {$t < 0.3e-6 ? 0.0 : ($t < 0.302e-6 ? 1.2 * ($t - 0.3e-6) / 2e-9 : 1.2)}]
+    if {$t < [lindex $points 0 0]} {
+        set v 0.0
+    } else {
+        while {$position < [llength $points] - 2 && $t >= [lindex $points [expr {$position + 1}] 0]} {
+            incr position
+        }
+        lassign [lindex $points $position] ta va
+        lassign [lindex $points [expr {$position + 1}] 0] tb
+        set vb [lindex $points [expr {$position + 1}] 1]
+        set v [expr {$t >= $tb ? $vb : $va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+    }
+    set gp $supply
+    set gn 0.0
+    foreach pair $gates {
+        lassign $pair pt nt
+        set quarter [expr {$period / 4}]
+        if {$t >= $pt && $t < $pt + $quarter + $ramp} {
+            set gp [expr {$supply - [pulse [expr {$t - $pt}] 0 $quarter $supply 1.0]}]
+        }
+        if {$t >= $nt && $t < $nt + $quarter + $ramp} {
+            set gn [pulse [expr {$t - $nt}] 0 $quarter $supply 1.0]
+        }
+    }
+    lappend rows [list $t $en $v $gp $gn $supply]
+}
+write_table burst_late.dat {time en out gp gn vhv} $rows
+
+# Wake bench cases
+#
+# wake_slow: reference time constant 200 ns, node falls through half the
+# supply at 1.2 us. wake_late: time constant 100 ns, node rises at 1.5 us.
+# Enable at 100 ns in both, so the worst settling comes from the first file
+# and the worst edge from the second.
+proc wake_case {name tau edge falling} {
+    global supply
+    set rows {}
+    for {set index 0} {$index <= 3000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        set en [expr {$t < 100e-9 ? 0.0 : 1.2}]
+        set iref [expr {$t < 100e-9 ? 0.0 : 5e-6 * (1 - exp(-($t - 100e-9) / $tau))}]
+        set x [expr {($t - $edge) / 10e-9}]
+        set step [expr {$x < -0.5 ? 0.0 : ($x > 0.5 ? 1.0 : $x + 0.5)}]
+        set out [expr {$falling ? $supply * (1 - $step) : $supply * $step}]
+        lappend rows [list $t $en $out $iref $supply 0.0 $supply 1e-6]
+    }
+    write_table $name {time en out iref gp gn vhv ihv} $rows
+}
+wake_case wake_slow.dat 200e-9 1.2e-6 1
+wake_case wake_late.dat 100e-9 1.5e-6 0
+
+# Powerdown cases: case a 3 uA from vhv and 0.5 uA from vdd, case b 1 uA
+# and 4 uA, so the worst total is b's 5 uA with the vdd part larger.
+proc powerdown_case {name high low} {
+    global supply
+    set rows {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        lappend rows [list $t $high $low $supply 0.0 $supply]
+    }
+    write_table $name {time ihv ivdd gp gn vhv} $rows
+}
+powerdown_case powerdown_a.dat 3e-6 0.5e-6
+powerdown_case powerdown_b.dat 1e-6 4e-6

@@ -1,0 +1,189 @@
+# Known-answer tests of the waveform measurements: tclsh tests/measure.test
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set scripts [file join [file dirname $here] scripts]
+set cases [file join $here cases]
+source [file join $scripts measure.tcl]
+exec tclsh [file join $cases make_cases.tcl] 2>@ stderr
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Figures printed by a post script as a dict, name to value.
+proc figures {script args} {
+    global scripts
+    set text [exec tclsh [file join $scripts $script] {*}$args]
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc fails {script args} {
+    global scripts
+    expr {[catch {exec tclsh [file join $scripts $script] {*}$args} message] != 0}
+}
+
+# Signals of known spectrum
+set pi [expr {acos(-1)}]
+set period 1e-6
+set times {}
+set sine {}
+set cosine {}
+set square {}
+for {set index 0} {$index <= 4000} {incr index} {
+    set t [expr {$index * 2 * $period / 4000}]
+    lappend times $t
+    lappend sine [expr {2.0 * sin(2 * $pi * $t / $period)}]
+    lappend cosine [expr {2.0 * cos(2 * $pi * $t / $period)}]
+    lappend square [expr {fmod($t, $period) < $period / 2 ? 1.0 : -1.0}]
+}
+
+test harmonic-1 "a sine of peak 2 has a fundamental of 2, not 1 or 4" -body {
+    near [measure::magnitude [measure::harmonic $times $sine 0 $period 2 1]] 2.0 0.002
+} -result 1
+
+test harmonic-2 "a square wave's third harmonic is a third of its fundamental" -body {
+    near [measure::harmonic_dbc $times $square 0 $period 2 3] [expr {20 * log10(1 / 3.0)}] 0.05
+} -result 1
+
+test power-1 "in-phase voltage and current give half the product of peaks" -body {
+    set current [lmap v $cosine {expr {0.25 * $v}}]
+    near [measure::fundamental_power $times $cosine $current 0 $period 2] 0.5 0.001
+} -result 1
+
+test power-2 "an inverted current gives negative power" -body {
+    set current [lmap v $cosine {expr {-0.25 * $v}}]
+    near [measure::fundamental_power $times $cosine $current 0 $period 2] -0.5 0.001
+} -result 1
+
+test power-3 "a current in quadrature gives no power" -body {
+    set current [lmap v $sine {expr {0.25 * $v}}]
+    near [measure::fundamental_power $times $cosine $current 0 $period 2] 0.0 0.001
+} -result 1
+
+test crossing-1 "rising and falling crossings are told apart" -body {
+    set up [measure::crossings $times $sine 1.0 rise 0 $period]
+    set down [measure::crossings $times $sine 1.0 fall 0 $period]
+    list [near [lindex $up 0] [expr {$period / 12}] 1e-9] [near [lindex $down 0] [expr {5 * $period / 12}] 1e-9]
+} -result {1 1}
+
+test mean-1 "mean of a full-wave rectified sine of peak 2 is 4/pi" -body {
+    set rectified [lmap v $sine {expr {abs($v)}}]
+    near [measure::mean $times $rectified 0 $period] [expr {4 / $pi}] 0.001
+} -result 1
+
+# Picking the worst
+test worst-1 "largest of unequal values, largest last" -body {
+    measure::worst {1.5 2.5 3.5} max
+} -result 3.5
+test worst-2 "largest of unequal values, largest first" -body {
+    measure::worst {3.5 2.5 1.5} max
+} -result 3.5
+test worst-3 "smallest of unequal values, smallest first" -body {
+    measure::worst {-4 2 7} min
+} -result -4
+test worst-4 "smallest of unequal values, smallest last" -body {
+    measure::worst {7 2 -4} min
+} -result -4
+test worst-5 "an empty list is an error" -body {
+    measure::worst {} max
+} -returnCodes error -match glob -result "no values*"
+test worst-6 "a value that is no number is an error" -body {
+    measure::worst {1 nan? 2} max
+} -returnCodes error -match glob -result "*not a number"
+
+# Reading tables
+test read-1 "a missing file is an error" -body {
+    measure::read_table [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result "no waveform file*"
+test read-2 "a garbled number is an error" -body {
+    measure::read_table [file join $cases garbled_number.dat]
+} -returnCodes error -match glob -result "*is not a number"
+test read-3 "a short row is an error" -body {
+    measure::read_table [file join $cases short_row.dat]
+} -returnCodes error -match glob -result "*fields, not 3"
+test read-4 "time running backwards is an error" -body {
+    measure::read_table [file join $cases time_backwards.dat]
+} -returnCodes error -match glob -result "*time runs backwards"
+test read-5 "a missing column is an error" -body {
+    measure::column [measure::read_table [file join $cases missing_column.dat]] ihv
+} -returnCodes error -match glob -result "no column ihv*"
+
+# Power bench post script on an ideal class DE waveform at 3.0 V: third
+# harmonic -14.94 dBc, fundamental power 3.0^2 / (2 pi^2 31.88) = 14.30 mW.
+test power-post-1 "ideal class DE: spectrum, power and efficiency" -body {
+    set f [figures power_post.tcl [file join $cases power_ideal.dat]]
+    list [near [dict get $f h3_dbc] -14.94 0.02] [near [dict get $f pout_mw] 14.30 0.02] \
+        [near [dict get $f efficiency_pct] 90.0 0.05] [near [dict get $f vds_on_pct] 0.0 0.05] \
+        [near [dict get $f skew_ns] 0.0 0.05] [near [dict get $f carrier_mhz] 0.982 0.001]
+} -result {1 1 1 1 1 1}
+
+test power-post-2 "turn-on voltage per side, on-resistance per side and skew sign" -body {
+    set f [figures power_post.tcl [file join $cases power_offset.dat]]
+    list [near [dict get $f vds_on_p_pct] 10.0 0.05] [near [dict get $f vds_on_n_pct] 5.0 0.05] \
+        [near [dict get $f vds_on_pct] 10.0 0.05] [near [dict get $f ron_p_ohm] 2.0 0.02] \
+        [near [dict get $f ron_n_ohm] 1.5 0.02] [near [dict get $f skew_ns] 5.0 0.05]
+} -result {1 1 1 1 1 1}
+
+test power-post-3 "a run whose turn-on voltage still moves fails" -body {
+    fails power_post.tcl [file join $cases power_drift.dat]
+} -result 1
+
+test power-post-4 "a garbled file fails" -body {
+    fails power_post.tcl [file join $cases garbled_number.dat]
+} -result 1
+
+test power-post-5 "a missing file fails" -body {
+    fails power_post.tcl [file join $cases no_such_file.dat]
+} -result 1
+
+# Burst bench post script: seven of the last eight cycles, first at cycle 4.
+test burst-post-1 "zero-voltage cycles and the first one" -body {
+    set f [figures burst_post.tcl [file join $cases burst_late.dat]]
+    list [dict get $f zvs_cycles] [near [dict get $f first_zvs_us] 4.2642 0.002] [dict get $f overlap_ns]
+} -result {7 1 0}
+
+test burst-post-2 "a run with no zero-voltage cycle fails rather than giving a number" -body {
+    fails burst_post.tcl [file join $cases power_drift.dat]
+} -result 1
+
+test burst-post-3 "a garbled file fails" -body {
+    fails burst_post.tcl [file join $cases garbled_number.dat]
+} -result 1
+
+# Wake bench post script: worst settling from one case, worst edge from the
+# other, in both orders.
+foreach {name order} {order-1 {wake_slow.dat wake_late.dat} order-2 {wake_late.dat wake_slow.dat}} {
+    test wake-post-$name "worst of the cases, files in $order" -body {
+        set f [figures wake_post.tcl {*}[lmap file $order {file join $cases $file}]]
+        list [near [dict get $f bias_settle_us] [expr {0.2 * log(20) + 0.001}] 0.003] \
+            [near [dict get $f first_edge_us] 1.4 0.002]
+    } -result {1 1}
+}
+test wake-post-3 "a case without the reference current fails" -body {
+    fails wake_post.tcl [file join $cases missing_column.dat]
+} -result 1
+
+foreach {name order} {order-1 {powerdown_a.dat powerdown_b.dat} order-2 {powerdown_b.dat powerdown_a.dat}} {
+    test powerdown-post-$name "worst total and its parts, files in $order" -body {
+        set f [figures powerdown_post.tcl {*}[lmap file $order {file join $cases $file}]]
+        list [near [dict get $f idd_ua] 5.0 0.001] [near [dict get $f idd_hv_ua] 1.0 0.001] \
+            [near [dict get $f idd_vdd_ua] 4.0 0.001]
+    } -result {1 1 1}
+}
+test powerdown-post-3 "a garbled case fails" -body {
+    fails powerdown_post.tcl [file join $cases garbled_number.dat]
+} -result 1
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
