@@ -32,13 +32,16 @@ bgate vbp_copy 0 v=v(xcore.vbp)
 xreplica replica vbp_copy vhv vhv sg13_hv_pmos w=2u l=2u ng=1
 bdrain replica 0 v=v(xcore.vbp)
 
+* both latch nodes of both phase shifters low at the start
+.ic v(xcore.phase_p_hv)=0 v(xcore.xshift_p.out_bar)=0 v(xcore.phase_n_hv)=0 v(xcore.xshift_n.out_bar)=0
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save bias_en out xcore.gp xcore.gn vhv i(vsup_hv) i(bdrain)
+save bias_en phase_p out xcore.gp xcore.gn vhv i(vsup_hv) i(bdrain)
 set names = ( high_after high_before low_after low_before )
 foreach index 1 2 3 4
   alterparam wake_case = $index
@@ -49,7 +52,7 @@ foreach index 1 2 3 4
   let gn = v(xcore.gn)
   let iref = i(bdrain)
   let ihv = -i(vsup_hv)
-  wrdata wake_$names[$index].dat en out iref gp gn vhv ihv
+  wrdata wake_$names[$index].dat en phase_p out iref gp gn vhv ihv
 end
 .endc
 .end

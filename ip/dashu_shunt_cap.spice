@@ -1,7 +1,7 @@
-* Switch-node shunt array, written by scripts/shunt_cap.tcl 137
+* Switch-node shunt array, written by scripts/shunt_cap.tcl 141
 .subckt dashu_shunt_cap out vss
 
-* 137 units of 30 x 30 um, 1.35 pF each at 1.5 fF/um2, repeated so that each
+* 141 units of 30 x 30 um, 1.35 pF each at 1.5 fF/um2, repeated so that each
 * unit keeps its own mismatch draw
 xunit0 out vss cap_cmim w=30u l=30u
 xunit1 out vss cap_cmim w=30u l=30u
@@ -140,6 +140,10 @@ xunit133 out vss cap_cmim w=30u l=30u
 xunit134 out vss cap_cmim w=30u l=30u
 xunit135 out vss cap_cmim w=30u l=30u
 xunit136 out vss cap_cmim w=30u l=30u
+xunit137 out vss cap_cmim w=30u l=30u
+xunit138 out vss cap_cmim w=30u l=30u
+xunit139 out vss cap_cmim w=30u l=30u
+xunit140 out vss cap_cmim w=30u l=30u
 
 * array top-plate strap, about 4 mm of Metal5 across the array
 xwire out vss cparasitic c=0.4p

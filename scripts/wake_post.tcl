@@ -10,6 +10,7 @@ set settles {}
 set edges {}
 set overlaps {}
 set peaks {}
+set parked {}
 foreach path $paths {
     set case [file rootname [file tail $path]]
     set table [measure::read_table $path]
@@ -47,19 +48,38 @@ foreach path $paths {
         error "$case: the switch node never crosses half the supply"
     }
 
+    # Until the first P quarter only the park may switch, so vhv current
+    # there is shoot-through or a phase read wrongly.
+    set current [measure::column $table ihv]
+    set phase [measure::column $table phase_p]
+    set first_p [lindex [measure::crossings $times $phase [expr {0.5 * [measure::peak $phase]}] rise] 0]
+    if {$first_p eq ""} {
+        error "$case: no P quarter in the run"
+    }
+    set before {}
+    foreach t $times i $current {
+        if {$t >= $first_p} {
+            break
+        }
+        lappend before $i
+    }
     set overlap [measure::overlap_time $table 1.0]
-    set peak [measure::peak [measure::column $table ihv]]
+    set peak [measure::peak $current]
+    set park_peak [measure::peak $before]
     measure::report ${case}_bias_settle_us [expr {1e6 * ($settled - $start)}]
     measure::report ${case}_first_edge_us [expr {1e6 * ($edge - $start)}]
     measure::report ${case}_overlap_ns [expr {1e9 * $overlap}]
     measure::report ${case}_ihv_peak_ma [expr {1e3 * $peak}]
+    measure::report ${case}_ihv_before_p_ma [expr {1e3 * $park_peak}]
     lappend settles [expr {$settled - $start}]
     lappend edges [expr {$edge - $start}]
     lappend overlaps $overlap
     lappend peaks $peak
+    lappend parked $park_peak
 }
 
 measure::report bias_settle_us [expr {1e6 * [measure::worst $settles max]}]
 measure::report first_edge_us [expr {1e6 * [measure::worst $edges max]}]
 measure::report overlap_ns [expr {1e9 * [measure::worst $overlaps max]}]
 measure::report ihv_peak_ma [expr {1e3 * [measure::worst $peaks max]}]
+measure::report ihv_before_p_ma [expr {1e3 * [measure::worst $parked max]}]

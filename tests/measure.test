@@ -164,8 +164,9 @@ foreach {name order} {order-1 {wake_slow.dat wake_late.dat} order-2 {wake_late.d
     test wake-post-$name "worst of the cases, files in $order" -body {
         set f [figures wake_post.tcl {*}[lmap file $order {file join $cases $file}]]
         list [near [dict get $f bias_settle_us] [expr {0.2 * log(20) + 0.001}] 0.003] \
-            [near [dict get $f first_edge_us] 1.4 0.002]
-    } -result {1 1}
+            [near [dict get $f first_edge_us] 1.4 0.002] [near [dict get $f ihv_before_p_ma] 5.0 0.001] \
+            [near [dict get $f ihv_peak_ma] 700.0 0.1]
+    } -result {1 1 1 1}
 }
 test wake-post-3 "a case without the reference current fails" -body {
     fails wake_post.tcl [file join $cases missing_column.dat]

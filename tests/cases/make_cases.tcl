@@ -173,25 +173,34 @@ write_table burst_late.dat {time en out gp gn vhv} $rows
 # Wake bench cases
 #
 # wake_slow: reference time constant 200 ns, node falls through half the
-# supply at 1.2 us. wake_late: time constant 100 ns, node rises at 1.5 us.
-# Enable at 100 ns in both, so the worst settling comes from the first file
-# and the worst edge from the second.
-proc wake_case {name tau edge falling} {
+# supply at 1.2 us, a 5 mA vhv spike at 0.8 us before the P quarter at 1.3 us.
+# wake_late: time constant 100 ns, node rises at 1.5 us, a 2 mA spike before
+# the P quarter at 1.4 us and 700 mA after it. Enable at 100 ns in both, so
+# the worst settling and pre-P current come from the first file and the worst
+# edge and peak current from the second.
+proc wake_case {name tau edge falling pstart spikes} {
     global supply
     set rows {}
     for {set index 0} {$index <= 3000} {incr index} {
         set t [expr {$index * 1e-9}]
         set en [expr {$t < 100e-9 ? 0.0 : 1.2}]
+        set phase [expr {$t < $pstart ? 0.0 : 1.2}]
         set iref [expr {$t < 100e-9 ? 0.0 : 5e-6 * (1 - exp(-($t - 100e-9) / $tau))}]
         set x [expr {($t - $edge) / 10e-9}]
         set step [expr {$x < -0.5 ? 0.0 : ($x > 0.5 ? 1.0 : $x + 0.5)}]
         set out [expr {$falling ? $supply * (1 - $step) : $supply * $step}]
-        lappend rows [list $t $en $out $iref $supply 0.0 $supply 1e-6]
+        set ihv 1e-6
+        foreach {at amount} $spikes {
+            if {abs($t - $at) < 0.5e-9} {
+                set ihv $amount
+            }
+        }
+        lappend rows [list $t $en $phase $out $iref $supply 0.0 $supply $ihv]
     }
-    write_table $name {time en out iref gp gn vhv ihv} $rows
+    write_table $name {time en phase_p out iref gp gn vhv ihv} $rows
 }
-wake_case wake_slow.dat 200e-9 1.2e-6 1
-wake_case wake_late.dat 100e-9 1.5e-6 0
+wake_case wake_slow.dat 200e-9 1.2e-6 1 1.3e-6 {0.8e-6 5e-3 1.35e-6 0.3}
+wake_case wake_late.dat 100e-9 1.5e-6 0 1.4e-6 {0.9e-6 2e-3 1.45e-6 0.7}
 
 # Powerdown cases: case a 3 uA from vhv and 0.5 uA from vdd, case b 1 uA
 # and 4 uA, so the worst total is b's 5 uA with the vdd part larger.
