@@ -17,6 +17,10 @@ vsup_bench vdd_bench 0 {vdd}
 .include fixture.spice
 
 .options method=gear reltol=1e-4
+
+* In power-down neither latch side of a shifter has a pull-up, so both latch
+* nodes start low, the state a long power-down leaks them to.
+.ic v(xcore.phase_p_hv)=0 v(xcore.xshift_p.out_bar)=0 v(xcore.phase_n_hv)=0 v(xcore.xshift_n.out_bar)=0
 .control
 set num_threads=1
 save bias_en out xcore.gp xcore.gn vhv i(v.xload.vim)

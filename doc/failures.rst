@@ -65,3 +65,25 @@ Wake bench case names not substituted
 ngspice ends a control variable's name at an underscore, so
 ``wake_$names[$wake_case]`` read a variable ``wake`` and every case wrote
 the same empty file name. The loop variable is now ``index``.
+
+Shifter edges kicked the reference
+----------------------------------
+
+In the first whole-circuit wake run, every phase edge coupled through the
+shifter limiters' gate capacitance into ``vbp`` and moved the reference
+current by about 25%, so the wake bench read bias_settle_us as 2.29 at tt,
+above the specification's 2 us. Two cap_cmim units of 30 × 30 um from
+``vbp`` to vhv now hold the node, and the same run gives 0.79 us at tt and
+0.39 us at ss_cold. The whole signoff run gives 1.88 us at ss_hot, which
+leaves little margin there, and the corner work has to look at it again.
+
+Burst bench operating point fell back to a transient
+----------------------------------------------------
+
+With the enable low, neither latch node of a phase shifter has a DC path
+to a rail, so ngspice found the burst bench's operating point only through
+its transient fallback and signoff noted that a node might float. The bench
+now starts both latch nodes of both shifters at 0 V, as the wake bench
+does, which is also the state a long power-down leaks them to. The
+operating point converges directly, and the first zero-voltage cycle at
+ss_cold and ss_hot moved from 10.24 to 11.26 us.

@@ -8,16 +8,23 @@ lassign $argv data image
 if {![file exists $data]} {
     error "no burst data $data"
 }
+set nodes "'$data' skip 1 using (\$1*1e6):3 with lines lw 2 lc rgb '#6a1b9a' title 'out',\
+ '' skip 1 using (\$1*1e6):4 with lines lc rgb '#1a7f37' title 'gp',\
+ '' skip 1 using (\$1*1e6):5 with lines lc rgb '#d9730d' title 'gn'"
 set commands [join [list \
-    "set terminal pngcairo size 900,600 font ',10'" \
+    "set terminal pngcairo size 800,720 font ',9'" \
     "set output '$image'" \
-    "set multiplot layout 2,1" \
+    "set multiplot layout 3,1" \
     "set xlabel 'time (us)'" \
-    "set ylabel 'volts'" \
     "set key outside right" \
-    "plot '$data' skip 1 using (\$1*1e6):3 with lines title 'out', '' skip 1 using (\$1*1e6):4 with lines title 'gp', '' skip 1 using (\$1*1e6):5 with lines title 'gn'" \
+    "set ylabel 'V'" \
+    "set title 'wake-up: park, dead quarter, first P quarter'" \
+    "plot \[0:4\] $nodes" \
+    "set title 'last three carrier cycles'" \
+    "plot \[30.9:34\] $nodes" \
+    "set title 'motional current'" \
     "set ylabel 'mA'" \
-    "plot '$data' skip 1 using (\$1*1e6):(\$7*1e3) with lines title 'motional current'" \
+    "plot '$data' skip 1 every 5 using (\$1*1e6):(\$7*1e3) with lines title 'i(Lm)'" \
     "unset multiplot"] \n]
 exec gnuplot << $commands
 puts "wrote $image"
