@@ -4,11 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set path [expr {$argc ? [lindex $argv 0] : [file join $env(SIGNOFF_DIR) burst.dat]}]
 set table [measure::read_table $path]
 set times [measure::column $table time]
-set enable [measure::column $table en]
-set start [lindex [measure::crossings $times $enable [expr {0.5 * [measure::peak $enable]}] rise] 0]
-if {$start eq ""} {
-    error "the enable never rises"
-}
+set start [measure::enable_start $table]
 
 # A carrier cycle counts as zero-voltage when both of its turn-on edges see
 # at most 10% of the supply.

@@ -291,6 +291,31 @@ proc ::measure::peak {args} {
     return [worst [concat {*}$args] max]
 }
 
+# Bench inputs
+
+# The case files a bench wrote, or the paths given on the command line.
+proc ::measure::case_files {arguments pattern} {
+    if {[llength $arguments]} {
+        return $arguments
+    }
+    set paths [lsort [glob -nocomplain -directory $::env(SIGNOFF_DIR) $pattern]]
+    if {[llength $paths] == 0} {
+        error "no case matching $pattern was written"
+    }
+    return $paths
+}
+
+# Time at which the enable column first rises through half its peak.
+proc ::measure::enable_start {table} {
+    set times [column $table time]
+    set enable [column $table en]
+    set start [lindex [crossings $times $enable [expr {0.5 * [peak $enable]}] rise] 0]
+    if {$start eq ""} {
+        error "the enable never rises"
+    }
+    return $start
+}
+
 # Output
 
 proc ::measure::report {name value {format %.4g}} {

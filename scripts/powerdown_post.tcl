@@ -1,10 +1,7 @@
 # Power-down current, worst over the cases of the powerdown bench
 source [file join [file dirname [info script]] measure.tcl]
 
-set paths [expr {$argc ? $argv : [lsort [glob -nocomplain -directory $env(SIGNOFF_DIR) powerdown_*.dat]]}]
-if {[llength $paths] == 0} {
-    error "no powerdown case was written"
-}
+set paths [measure::case_files $argv powerdown_*.dat]
 
 # Idle current is the mean of the last 500 ns of each case, from a transient,
 # because an operating point can leave a latch metastable.

@@ -1,10 +1,7 @@
 # Wake-up figures, worst over the cases of the wake bench
 source [file join [file dirname [info script]] measure.tcl]
 
-set paths [expr {$argc ? $argv : [lsort [glob -nocomplain -directory $env(SIGNOFF_DIR) wake_*.dat]]}]
-if {[llength $paths] == 0} {
-    error "no wake case was written"
-}
+set paths [measure::case_files $argv wake_*.dat]
 
 set settles {}
 set edges {}
@@ -15,10 +12,8 @@ foreach path $paths {
     set case [file rootname [file tail $path]]
     set table [measure::read_table $path]
     set times [measure::column $table time]
-    set enable [measure::column $table en]
-    set start [lindex [measure::crossings $times $enable [expr {0.5 * [measure::peak $enable]}] rise] 0]
-    if {$start eq ""} {
-        error "$case: the enable never rises"
+    if {[catch {measure::enable_start $table} start]} {
+        error "$case: $start"
     }
 
     # Reference settling: the last time the current lies outside 5% of its

@@ -183,6 +183,18 @@ test powerdown-post-3 "a garbled case fails" -body {
     fails powerdown_post.tcl [file join $cases garbled_number.dat]
 } -result 1
 
+test powerdown-post-4 "a bench folder with no case written fails" -setup {
+    set empty [file join [temporaryDirectory] no_cases]
+    file mkdir $empty
+    set saved [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
+    set env(SIGNOFF_DIR) $empty
+} -body {
+    fails powerdown_post.tcl
+} -cleanup {
+    set env(SIGNOFF_DIR) $saved
+    file delete -force $empty
+} -result 1
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
