@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set path [expr {$argc ? [lindex $argv 0] : [file join $env(SIGNOFF_DIR) burst.dat]}]
 set table [measure::read_table $path]
 set times [measure::column $table time]
-set start [measure::enable_start $table]
+set start [measure::first_rise $table en]
 
 # A carrier cycle counts as zero-voltage when both of its turn-on edges see
 # at most 10% of the supply.

@@ -305,15 +305,14 @@ proc ::measure::case_files {arguments pattern} {
     return $paths
 }
 
-# Time at which the enable column first rises through half its peak.
-proc ::measure::enable_start {table} {
-    set times [column $table time]
-    set enable [column $table en]
-    set start [lindex [crossings $times $enable [expr {0.5 * [peak $enable]}] rise] 0]
-    if {$start eq ""} {
-        error "the enable never rises"
+# Time at which a column first rises through half its peak.
+proc ::measure::first_rise {table name} {
+    set values [column $table $name]
+    set rises [crossings [column $table time] $values [expr {0.5 * [peak $values]}] rise]
+    if {[llength $rises] == 0} {
+        error "$name never rises"
     }
-    return $start
+    return [lindex $rises 0]
 }
 
 # Output

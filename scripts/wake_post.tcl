@@ -12,7 +12,7 @@ foreach path $paths {
     set case [file rootname [file tail $path]]
     set table [measure::read_table $path]
     set times [measure::column $table time]
-    if {[catch {measure::enable_start $table} start]} {
+    if {[catch {measure::first_rise $table en} start]} {
         error "$case: $start"
     }
 
@@ -46,10 +46,8 @@ foreach path $paths {
     # Until the first P quarter only the park may switch, so vhv current
     # there is shoot-through or a phase read wrongly.
     set current [measure::column $table ihv]
-    set phase [measure::column $table phase_p]
-    set first_p [lindex [measure::crossings $times $phase [expr {0.5 * [measure::peak $phase]}] rise] 0]
-    if {$first_p eq ""} {
-        error "$case: no P quarter in the run"
+    if {[catch {measure::first_rise $table phase_p} first_p]} {
+        error "$case: no P quarter in the run ($first_p)"
     }
     set before {}
     foreach t $times i $current {
