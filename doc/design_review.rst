@@ -70,7 +70,7 @@ whether that has run. "Signoff" means the bench runs in every
      - Power bench (signoff) with ``scripts/power_post.tcl``, whose drift
        check has a known-answer test. The 30-cycle run (below) moved
        efficiency by 1.04 points and vds_on by 0.53 point, so the settling
-       is still open (``power_settling`` in signoff/pending).
+       is still open (below).
    * - R7
      - CI did not fit its time.
      - serious
@@ -98,7 +98,7 @@ whether that has run. "Signoff" means the bench runs in every
        point lower, not the full point the review expected. Its efficiency
        was 0.5 point higher (95.07 and 94.67 against 94.57 and 94.14). One
        of its 20 ss_hot mismatch samples stopped at 1 ps with a time step
-       too small (``power_start_step`` in signoff/pending). The product's
+       too small, and that fragile start is still open (doc/failures.rst). The product's
        141-unit array ran all 20 ss_hot samples.
    * - R10
      - ``rst_n`` mid-burst released both switches with the motional current
@@ -178,7 +178,6 @@ is left and the cycle-to-cycle drift is already small. The stated state is
 the ideal class DE one, whose motional current (32.9 mA) is about 2% above
 the settled 32.4 mA. The six-cycle figures are pessimistic for efficiency,
 turn-on voltage and output power, and optimistic by 0.16 dB for the third
-harmonic, which still has 2.5 dB of margin at tt. The
-item stays open as ``power_settling`` in ``signoff/pending`` until the
-stated state is taken nearer to the settled one or the bench settles longer
-within its time budget.
+harmonic, which still has 2.5 dB of margin at tt. The item stays open until
+the stated state is taken nearer to the settled one or the bench settles
+longer within its time budget.

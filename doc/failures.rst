@@ -87,3 +87,13 @@ now starts both latch nodes of both shifters at 0 V, as the wake bench
 does, which is also the state a long power-down leaks them to. The
 operating point converges directly, and the first zero-voltage cycle at
 ss_cold and ss_hot moved from 10.24 to 11.26 us.
+
+Power bench start stopped at 1 ps
+---------------------------------
+
+In run shunt-225 (a copy of the project with a 225 pF array, power bench at
+ss_hot), one of the 20 mismatch samples stopped at 1 ps with a time step too
+small on the load's current probe. At t = 0 the bench steps the stated
+charge into the motional capacitor (about 20 V in 1 ns) while the P switch
+turns on, and that stiff start is the likely cause. It is not fixed yet.
+The product's 141-unit array ran all 20 samples at tt and at ss_hot.

@@ -59,9 +59,10 @@ is the schematic's, so that row is not met until the bridge is drawn. The
 powerdown_current row covers the core only, because the sequencer's netlist
 is not in the powerdown bench yet. The rows model_agreement, logic_bench,
 logic_reset and flow_* have no bench yet and fail, as listed in
-`signoff/pending`. The power bench measures after 6 settling cycles. A run with 30
-moved efficiency up by 1.04 points and vds_on down by 0.53 point at tt, so
-that item stays open (`power_settling`, described in doc/design_review.rst).
+`signoff/pending`. The power bench measures after 6 settling cycles. Run **settle**
+(`make settle`, 22 December 2026) with 30 moved efficiency up by 1.04
+points and vds_on down by 0.53 point at tt, so the bench's settling is still
+open (doc/design_review.rst, R6).
 The margins of wake_bias (1.881 us against 2) and bias_startup (92.5%
 against 90), both at ss_hot, are small and belong to the corner work that
 comes next.
