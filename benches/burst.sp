@@ -23,11 +23,11 @@ vsup_bench vdd_bench 0 {vdd}
 .ic v(xcore.phase_p_hv)=0 v(xcore.xshift_p.out_bar)=0 v(xcore.phase_n_hv)=0 v(xcore.xshift_n.out_bar)=0
 .control
 set num_threads=1
-save bias_en out xcore.gp xcore.gn vhv i(v.xload.vim)
+save bias_en out xcore.xbridge.gp xcore.xbridge.gn vhv i(v.xload.vim)
 tran 0.1n 34u 0 0.5n
 let en = v(bias_en)
-let gp = v(xcore.gp)
-let gn = v(xcore.gn)
+let gp = v(xcore.xbridge.gp)
+let gn = v(xcore.xbridge.gn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -46,9 +46,9 @@ xwire_in_n in_n 0 cparasitic c=20f
 xwire_en en_hv 0 cparasitic c=40f
 
 * device under test
-xdriver_high in_p en_hv gp vdrv 0 dashu_driver_high
-xdriver_low in_n en_hv gn vdrv 0 dashu_driver_low
-xbridge gp gn out vhv 0 dashu_bridge
+xdriver_high in_p en_hv drive_p vdrv 0 dashu_driver_high
+xdriver_low in_n en_hv drive_n vdrv 0 dashu_driver_low
+xbridge drive_p drive_n out vhv 0 dashu_bridge
 
 * load
 * The source sits at vhv/2 while a switch is on, which sets a known current for the on-resistance. In the dead
@@ -70,9 +70,9 @@ xlatch_p_off_n in_p_off phase_p_b 0 0 sg13_hv_nmos w=1u l=5u ng=1
 xlatch_p_off_p in_p_off phase_p_b vbench vbench sg13_hv_pmos w=2u l=3u ng=1
 xlatch_n_off_n in_n_off phase_n_b 0 0 sg13_hv_nmos w=1u l=5u ng=1
 xlatch_n_off_p in_n_off phase_n_b vbench vbench sg13_hv_pmos w=2u l=3u ng=1
-xdriver_high_off in_p_off en_off gp_off vbench 0 dashu_driver_high
-xdriver_low_off in_n_off en_off gn_off vbench 0 dashu_driver_low
-xbridge_off gp_off gn_off out_off vhv 0 dashu_bridge
+xdriver_high_off in_p_off en_off drive_p_off vbench 0 dashu_driver_high
+xdriver_low_off in_n_off en_off drive_n_off vbench 0 dashu_driver_low
+xbridge_off drive_p_off drive_n_off out_off vhv 0 dashu_bridge
 vramp out_off 0 pwl(0 0 100n 0 300n {vhv})
 
 .options method=gear reltol=1e-4
@@ -80,7 +80,7 @@ vramp out_off 0 pwl(0 0 100n 0 300n {vhv})
 
 .control
 set num_threads=1
-save v(in_p) v(in_n) v(gp) v(gn) v(out) v(load) v(vhv) i(vdriver) i(vramp) i(vmid) v(gp_off) v(gn_off)
+save v(in_p) v(in_n) v(xbridge.gp) v(xbridge.gn) v(out) v(load) v(vhv) i(vdriver) i(vramp) i(vmid) v(xbridge_off.gp) v(xbridge_off.gn)
 run
 
 let vsup = v(vhv)[0]
@@ -91,10 +91,10 @@ let t_cycle = 50n + 1/0.982e6
 let t_quarter = 0.25/0.982e6
 
 * delays, second cycle
-meas tran delay_p_on trig v(in_p) val=$&half rise=2 targ v(gp) val=$&half fall=2
-meas tran delay_p_off trig v(in_p) val=$&half fall=2 targ v(gp) val=$&half rise=2
-meas tran delay_n_on trig v(in_n) val=$&half rise=2 targ v(gn) val=$&half rise=2
-meas tran delay_n_off trig v(in_n) val=$&half fall=2 targ v(gn) val=$&half fall=2
+meas tran delay_p_on trig v(in_p) val=$&half rise=2 targ v(xbridge.gp) val=$&half fall=2
+meas tran delay_p_off trig v(in_p) val=$&half fall=2 targ v(xbridge.gp) val=$&half rise=2
+meas tran delay_n_on trig v(in_n) val=$&half rise=2 targ v(xbridge.gn) val=$&half rise=2
+meas tran delay_n_off trig v(in_n) val=$&half fall=2 targ v(xbridge.gn) val=$&half fall=2
 let delay_p_on_ns = 1e9*delay_p_on
 let delay_p_off_ns = 1e9*delay_p_off
 let delay_n_on_ns = 1e9*delay_n_on
@@ -103,7 +103,7 @@ let skew_on_ns = delay_p_on_ns - delay_n_on_ns
 let skew_off_ns = delay_p_off_ns - delay_n_off_ns
 
 * first, hard-switched P turn-on
-meas tran delay_p_hard trig v(in_p) val=$&half rise=1 targ v(gp) val=$&half fall=1
+meas tran delay_p_hard trig v(in_p) val=$&half rise=1 targ v(xbridge.gp) val=$&half fall=1
 let delay_p_hard_ns = 1e9*delay_p_hard
 
 * input edges
@@ -112,14 +112,14 @@ meas tran in_fall trig v(in_p) val=$&high fall=2 targ v(in_p) val=$&low fall=2
 let edge_in_ns = 1e9*max(in_rise, in_fall)
 
 * gate edges, worst of both cycles
-meas tran gp_fall1 trig v(gp) val=$&high fall=1 targ v(gp) val=$&low fall=1
-meas tran gp_rise1 trig v(gp) val=$&low rise=1 targ v(gp) val=$&high rise=1
-meas tran gp_fall2 trig v(gp) val=$&high fall=2 targ v(gp) val=$&low fall=2
-meas tran gp_rise2 trig v(gp) val=$&low rise=2 targ v(gp) val=$&high rise=2
-meas tran gn_rise1 trig v(gn) val=$&low rise=1 targ v(gn) val=$&high rise=1
-meas tran gn_fall1 trig v(gn) val=$&high fall=1 targ v(gn) val=$&low fall=1
-meas tran gn_rise2 trig v(gn) val=$&low rise=2 targ v(gn) val=$&high rise=2
-meas tran gn_fall2 trig v(gn) val=$&high fall=2 targ v(gn) val=$&low fall=2
+meas tran gp_fall1 trig v(xbridge.gp) val=$&high fall=1 targ v(xbridge.gp) val=$&low fall=1
+meas tran gp_rise1 trig v(xbridge.gp) val=$&low rise=1 targ v(xbridge.gp) val=$&high rise=1
+meas tran gp_fall2 trig v(xbridge.gp) val=$&high fall=2 targ v(xbridge.gp) val=$&low fall=2
+meas tran gp_rise2 trig v(xbridge.gp) val=$&low rise=2 targ v(xbridge.gp) val=$&high rise=2
+meas tran gn_rise1 trig v(xbridge.gn) val=$&low rise=1 targ v(xbridge.gn) val=$&high rise=1
+meas tran gn_fall1 trig v(xbridge.gn) val=$&high fall=1 targ v(xbridge.gn) val=$&low fall=1
+meas tran gn_rise2 trig v(xbridge.gn) val=$&low rise=2 targ v(xbridge.gn) val=$&high rise=2
+meas tran gn_fall2 trig v(xbridge.gn) val=$&high fall=2 targ v(xbridge.gn) val=$&low fall=2
 let edge_gp_ns = 1e9*max(max(gp_fall1, gp_rise1), max(gp_fall2, gp_rise2))
 let edge_gn_ns = 1e9*max(max(gn_fall1, gn_rise1), max(gn_fall2, gn_rise2))
 
@@ -138,8 +138,8 @@ meas tran charge_off integ i(vramp) from=50n to=350n
 let cdrain_pf = 1e12*abs(charge_off)/vsup
 
 * hold levels with en_hv low
-meas tran gp_off_min min v(gp_off)
-meas tran gn_off_max max v(gn_off)
+meas tran gp_off_min min v(xbridge_off.gp)
+meas tran gn_off_max max v(xbridge_off.gn)
 let hold_gp_v = vsup - gp_off_min
 let hold_gn_v = gn_off_max
 

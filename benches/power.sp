@@ -30,13 +30,13 @@ vpn pn_src 0 pulse(0 {vdd} {2*tclk-dly} 0.5n 0.5n {tclk-0.5n} {tper})
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save pp_src phase_p phase_n out xcore.gp xcore.gn vhv vdd i(vsup_hv) i(vsup_dd) i(vload) i(v.xload.vim) xload.m0 xload.m1
+save pp_src phase_p phase_n out xcore.xbridge.gp xcore.xbridge.gn vhv vdd i(vsup_hv) i(vsup_dd) i(vload) i(v.xload.vim) xload.m0 xload.m1
 
 * pre-run: phase source to the P gate reaching 0.5 V below vhv
 tran 0.1n 1.12u 0 0.5n
 let vhalf = 0.5*v(vdd)[0]
 let von = v(vhv)[0] - 0.5
-meas tran pdelay trig v(pp_src) val=$&vhalf rise=1 targ v(xcore.gp) val=$&von fall=1
+meas tran pdelay trig v(pp_src) val=$&vhalf rise=1 targ v(xcore.xbridge.gp) val=$&von fall=1
 let pdns = pdelay*1e9
 echo "prerun_delay_ns = $&pdns"
 alterparam dly = $&pdelay
@@ -44,8 +44,8 @@ reset
 
 * six cycles to settle, four measured
 tran 0.1n 10.19u 0 0.5n
-let gp = v(xcore.gp)
-let gn = v(xcore.gn)
+let gp = v(xcore.xbridge.gp)
+let gn = v(xcore.xbridge.gn)
 let psupply = -(v(vhv)*i(vsup_hv) + v(vdd)*i(vsup_dd))
 let vrm = v(xload.m0) - v(xload.m1)
 let irm = i(v.xload.vim)

@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save xcore.gp xcore.gn vhv i(vsup_hv) i(vsup_dd)
+save xcore.xbridge.gp xcore.xbridge.gn vhv i(vsup_hv) i(vsup_dd)
 set names = ( enable_p enable_park enable_dead vdd_p vdd_park vdd_dead no_vdd )
 set pfreeze = ( 1 0 0 1 0 0 0 )
 set nfreeze = ( 0 1 0 0 1 0 0 )
@@ -44,8 +44,8 @@ foreach index 1 2 3 4 5 6 7
   alterparam vdd_after = $vdd_after[$index]
   reset
   tran 0.1n 5u 0 0.5n
-  let gp = v(xcore.gp)
-  let gn = v(xcore.gn)
+  let gp = v(xcore.xbridge.gp)
+  let gn = v(xcore.xbridge.gn)
   let ihv = -i(vsup_hv)
   let ivdd = -i(vsup_dd)
   wrdata powerdown_$names[$index].dat ihv ivdd gp gn vhv

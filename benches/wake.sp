@@ -41,15 +41,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save bias_en phase_p out xcore.gp xcore.gn vhv i(vsup_hv) i(bdrain)
+save bias_en phase_p out xcore.xbridge.gp xcore.xbridge.gn vhv i(vsup_hv) i(bdrain)
 set names = ( high_after high_before low_after low_before )
 foreach index 1 2 3 4
   alterparam wake_case = $index
   reset
   tran 0.1n 3u 0 0.5n
   let en = v(bias_en)
-  let gp = v(xcore.gp)
-  let gn = v(xcore.gn)
+  let gp = v(xcore.xbridge.gp)
+  let gn = v(xcore.xbridge.gn)
   let iref = i(bdrain)
   let ihv = -i(vsup_hv)
   wrdata wake_$names[$index].dat en phase_p out iref gp gn vhv ihv

@@ -10,9 +10,9 @@ xshift_p phase_p phase_p_hv vbp vdd vhv vss dashu_level_shifter
 xshift_n phase_n phase_n_hv vbp vdd vhv vss dashu_level_shifter
 
 * gate drivers and bridge
-xdrive_p phase_p_hv en_hv gp vhv vss dashu_driver_high
-xdrive_n phase_n_hv en_hv gn vhv vss dashu_driver_low
-xbridge gp gn out vhv vss dashu_bridge
+xdrive_p phase_p_hv en_hv drive_p vhv vss dashu_driver_high
+xdrive_n phase_n_hv en_hv drive_n vhv vss dashu_driver_low
+xbridge drive_p drive_n out vhv vss dashu_bridge
 xshunt out vss dashu_shunt_cap
 
 * wires between blocks: en_hv and vbp cross the core, about 300 um each;

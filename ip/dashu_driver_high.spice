@@ -1,5 +1,5 @@
 * Dashu high-side gate driver
-.subckt dashu_driver_high in en_hv gp vhv vss
+.subckt dashu_driver_high in en_hv drive vhv vss
 
 * enable gate
 * Held at 1 um because in comes from the current-limited shifter latch. The in devices sit at the output so
@@ -10,23 +10,18 @@ xnand_p1 nand in vhv vhv sg13_hv_pmos w=1u l=0.5u ng=1
 xnand_p2 nand en_hv vhv vhv sg13_hv_pmos w=1u l=0.5u ng=1
 
 * taper
-* Steps of 3 to 4 with P:N = 2.5 for equal edges. Four inverters against three on the low side balance the
-* larger gp load, so the two paths stay within a few hundred ps of each other.
+* Steps of 3 to 4 with P:N = 2.5 for equal edges. The final stage sits in the bridge. One inverter more
+* than the low side balances the larger gp load, so the two paths stay within a few hundred ps.
 xinv1_n stage1 nand vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xinv1_p stage1 nand vhv vhv sg13_hv_pmos w=2.5u l=0.5u ng=1
 xinv2_n stage2 stage1 vss vss sg13_hv_nmos w=3u l=0.6u ng=1
 xinv2_p stage2 stage1 vhv vhv sg13_hv_pmos w=7.5u l=0.5u ng=1
-xinv3_n stage3 stage2 vss vss sg13_hv_nmos w=10u l=0.6u ng=2
-xinv3_p stage3 stage2 vhv vhv sg13_hv_pmos w=25u l=0.5u ng=5
-
-* output stage
-* About 2 ns edges into the 9 pF effective gate of the P array at ss_cold, placed beside the gp strap
-xinv4_n gp stage3 vss vss sg13_hv_nmos w=40u l=0.6u ng=4
-xinv4_p gp stage3 vhv vhv sg13_hv_pmos w=100u l=0.5u ng=10
+xinv3_n drive stage2 vss vss sg13_hv_nmos w=10u l=0.6u ng=2
+xinv3_p drive stage2 vhv vhv sg13_hv_pmos w=25u l=0.5u ng=5
 
 * wire loads
 xwire_nand nand vss cparasitic c=5f
 xwire_stage1 stage1 vss cparasitic c=5f
 xwire_stage2 stage2 vss cparasitic c=10f
-xwire_stage3 stage3 vss cparasitic c=20f
+xwire_drive drive vss cparasitic c=20f            ; route to the final stage in the bridge
 .ends dashu_driver_high
