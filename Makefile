@@ -26,23 +26,18 @@ demo:
 	signoff sim $(CONFIG) burst --corner tt
 	tclsh scripts/burst_plot.tcl build/signoff/dashu.sim.burst/spec/burst/tt/burst.dat doc/burst_tt.png
 
-# power bench at tt with 30 settling cycles in place of 6 (R6), outside CI.
-# The stop time grows by 24 carrier periods; the post script measures the
-# last four cycles either way.
+# power bench with 30 settling cycles from the ideal state and no fixed-point
+# start, the reference for the bench's own start (R13), outside CI
 settle:
 	mkdir -p build/settle
-	sed -e 's/^tran 0.1n 10.19u 0 0.5n$$/tran 0.1n 34.63u 0 0.5n/' -e 's|^.include fixture.spice$$|.include ../../benches/fixture.spice|' benches/power.sp > build/settle/power30.sp
-	grep -q '^tran 0.1n 34.63u' build/settle/power30.sp
-	printf '%s\n' 'kind = "models"' 'kit = "ihp-sg13g2"' \
-	  '[models]' 'no_liberty = "power bench only"' \
-	  '[[corner]]' 'name = "tt"' 'process = "tt"' 'vdd = 1.2' 'temp = 27' 'params = { vhv = 3.3 }' \
-	  '[library]' \
-	  'cells = ["dashu_bridge", "dashu_driver_high", "dashu_driver_low", "dashu_level_shifter", "dashu_enable_shifter", "dashu_bias", "dashu_shunt_cap"]' \
-	  'schematic = "ip/{cell}.spice"' '[[bench]]' 'name = "power"' \
-	  'deck = "build/settle/power30.sp"' 'post = "tclsh scripts/power_post.tcl"' \
-	  '[[spec]]' 'name = "settle_vds_on"' 'figure = "power.vds_on_pct"' 'max = 10' 'unit = "% of vhv"' \
-	  'about = "turn-on voltage after 30 settling cycles"' > build/settle/settle.toml
-	signoff sim build/settle/settle.toml power --corner tt
+	sed -e 's/^let settle = 3$$/let settle = 30/' -e 's/^let restate = 1$$/let restate = 0/' \
+	  -e 's|^.include fixture.spice$$|.include ../../benches/fixture.spice|' benches/power.sp > build/settle/power30.sp
+	grep -q '^let settle = 30$$' build/settle/power30.sp
+	grep -q '^let restate = 0$$' build/settle/power30.sp
+	sed -e '/^\[\[bench\]\]/,$$d' $(CONFIG) > build/settle/settle.toml
+	printf '%s\n' '[[bench]]' 'name = "power"' 'deck = "build/settle/power30.sp"' \
+	  'post = "tclsh scripts/power_post.tcl"' >> build/settle/settle.toml
+	signoff sim build/settle/settle.toml power --corner $(CORNER) --samples 0
 
 shunt:
 	tclsh scripts/shunt_cap.tcl $(UNITS)

@@ -8,6 +8,8 @@ Dashu burst bench: the whole circuit from enable, in the sequencer's order
 .param after=1
 .param vcm=0
 .param vc3=0
+.param im=0
+.param i3=0
 
 vsup_hv vhv 0 {vhv}
 vsup_dd vdd 0 {vdd}

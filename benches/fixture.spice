@@ -13,7 +13,7 @@ xcore bias_en phase_p phase_n out vdd vhv 0 dashu_core
 
 * load current meter, then the transducer
 vload out load 0
-xload load 0 dashu_transducer vcm={vcm} vc3={vc3}
+xload load 0 dashu_transducer vcm={vcm} vc3={vc3} im={im} i3={i3}
 
 .include transducer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

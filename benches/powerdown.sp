@@ -13,6 +13,8 @@ Dashu powerdown bench: idle current from both supplies
 .param vdd_after=1
 .param vcm=0
 .param vc3=0
+.param im=0
+.param i3=0
 
 vsup_hv vhv 0 {vhv}
 vsup_dd vdd 0 pwl(0 {vdd*vdd_before} 0.5u {vdd*vdd_before} 1.5u {vdd*vdd_after})

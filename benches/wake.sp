@@ -13,6 +13,8 @@ Dashu wake bench: enable to reference settling and first switch-node edge
 .param outlow={floor((wake_case - 1)/2)}
 .param vcm=0
 .param vc3=0
+.param im=0
+.param i3=0
 
 vsup_hv vhv 0 {vhv}
 vsup_dd vdd 0 {vdd}
