@@ -47,5 +47,20 @@ settle:
 shunt:
 	tclsh scripts/shunt_cap.tcl $(UNITS)
 
+# each block's shortest bench once at the corner crossings, outside CI, then
+# doc/crossings.rst from the run's values. The table is written whatever the
+# verdict, and the target then fails if signoff did.
+CROSSINGS := crossings/dashu_crossings.toml
+CROSSINGS_RUN ?= crossings
+CROSSINGS_JOBS ?= 2
+
+.PHONY: crossings
+crossings:
+	mkdir -p build
+	signoff run $(CROSSINGS) -j $(CROSSINGS_JOBS) > build/crossings.log 2>&1; echo $$? > build/crossings.status
+	tail -n 40 build/crossings.log
+	tclsh scripts/crossings_table.tcl $(CROSSINGS) build/signoff/dashu_crossings/spec/values.csv $(CROSSINGS_RUN) doc/crossings.rst
+	exit $$(cat build/crossings.status)
+
 clean:
 	rm -rf build
