@@ -34,6 +34,10 @@ bgate vbp_copy 0 v=v(xcore.vbp)
 xreplica replica vbp_copy vhv vhv sg13_hv_pmos w=2u l=2u ng=1
 bdrain replica 0 v=v(xcore.vbp)
 
+* With both switches off, out has no DC path but leakage at fs and 0 C, and
+* the operating point failed there. The guess puts it where it idles.
+.nodeset v(out)={vhv*(1 - outlow)}
+
 * both latch nodes of both phase shifters low at the start
 .ic v(xcore.phase_p_hv)=0 v(xcore.xshift_p.out_bar)=0 v(xcore.phase_n_hv)=0 v(xcore.xshift_n.out_bar)=0
 

@@ -97,3 +97,74 @@ small on the load's current probe. At t = 0 the bench steps the stated
 charge into the motional capacitor (about 20 V in 1 ns) while the P switch
 turns on, and that stiff start is the likely cause. It is not fixed yet.
 The product's 141-unit array ran all 20 samples at tt and at ss_hot.
+
+Power bench start stopped at 1 ps: the cause
+--------------------------------------------
+
+The fragile start above came back with the load's Cm at 280 pF in place of
+286 pF (tt, run r14 of 22 December 2026), and a standalone copy of that deck
+showed what happens. The stated charges stepped in over the first
+nanosecond, right at the operating point, and the step control cut the
+second time step to about 10 fs. At such a step the 1.6 nF switch node's C/h
+is about 10^5 S, so round-off in the node voltage becomes a branch current
+above abstol (1 pA), Newton stops converging, and the step collapses to
+10^-22 s. Moving the ramps after the operating point, or slowing them, or
+removing either branch's step each let that copy run, which confirms the
+start as the cause. The stated state now ramps in between 0.5 and 20.5 ns,
+with inductor currents set by parallel current sources that ramp out the
+same way, and the phase sources are moved by the ramps' mid-point. No
+tolerance was changed.
+
+Power bench read efficiency a point low
+---------------------------------------
+
+After six cycles from the ideal class DE state the bench read efficiency
+1.04 points low and vds_on 0.53 point high against a 30-cycle run (R13).
+Two things were slow. The third-harmonic branch started at rest, and a
+sampled trajectory showed its fast mode masking the motional one for the
+first five cycles, and the motional state itself settles with a time
+constant of about five cycles because the real node waveform differs from
+the ideal one. Both branches now start at their periodic state under the
+ideal node waveform (fundamental and third harmonic, in closed form), and a
+pre-run of five cycles gives the motional fixed point from its last four
+turn-on samples. Three settling cycles follow. The result is within 0.04
+point of efficiency and 0.03 point of vds_on of a 30-cycle run at every
+corner (doc/design_review.rst, R13).
+
+Fixed-point fit from substituted times
+--------------------------------------
+
+The first fit sampled the motional state with ``meas ... at=`` at computed
+instants. ngspice substitutes a vector into a command with six significant
+digits, which is 100 ps of resolution at 10 us, so the samples carried up to
+10 uA of timing noise and the fitted fixed point was off by more than the
+correction it made. The samples are now taken at the P gate's crossing
+itself (``meas ... when ... fall=N``).
+
+Fixed-point fit degenerate at ss_hot
+------------------------------------
+
+At ss_hot the motional state moves along a line during the pre-run, so the
+two-dimensional fit of the cycle map was singular and the first version
+fell back to the last sample, 0.11 point of efficiency off. Where the three
+differences lie on a line the bench now extrapolates the one real mode
+(vector Aitken), which gives 0.04 point.
+
+Restart from the node's harmonics overshot
+------------------------------------------
+
+One tried start took harmonics 1 to 7 of the node voltage in the pre-run's
+second cycle and put each branch at its periodic response to them. It
+overshot by 0.14 point of efficiency at tt and 0.27 at ss_hot, because in
+class DE the node waveform in the dead quarters is set by the very current
+being estimated. It was dropped for the fitted fixed point.
+
+Wake bench operating point failed at fs and 0 C
+-----------------------------------------------
+
+In run crossings (22 December 2026) the wake bench's two cases with ``out``
+idling high stopped in the operating point at fs_cold_low and
+fs_cold_high, with gmin and source stepping failing. With both switches off
+the switch node has no DC path but leakage. A ``.nodeset`` now puts ``out``
+at the level it idles at (vhv, or 0 V in the held-low cases), and the four
+cases converge at fs_cold_low.
