@@ -47,5 +47,21 @@ settle:
 shunt:
 	tclsh scripts/shunt_cap.tcl $(UNITS)
 
+# the drawn bridge (build/layout), and its picture in doc/
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+
+layout:
+	$(MAGIC) layout/dashu_bridge.tcl
+	test -s build/layout/dashu_bridge.mag
+
+# Magic takes its layer colours from a display, so the plot runs under
+# xvfb-run (Debian's xvfb) with the Cairo display.
+layout-png: layout
+	xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) layout/dashu_bridge_png.tcl
+	test -s doc/dashu_bridge_layout.png
+
 clean:
 	rm -rf build

@@ -1,25 +1,25 @@
 # Dashu output stage: switch arrays and final driver stages, drawn from the kit's device generators
 
-# Buses, by hand from the process specification (section 2.13 maximum sheet
-# resistance, section 2.15 maximum current density). Each bus is TopMetal1
-# and TopMetal2 in parallel, 0.021 and 0.0145 ohm/sq, so 0.0086 ohm/sq. The
-# 35 mA peak enters at one end and leaves along the bus, so a bus counts a
-# third of its end-to-end resistance. A comb finger carries one seventh.
+# Bus resistance, by hand. Sheet resistances are the maxima of the SG13G2
+# Process Specification (section 2.13): TopMetal1 0.021 and TopMetal2 0.0145
+# ohm/sq, so 0.0086 ohm/sq for a bus of both. Each of the seven fingers on a
+# side carries a seventh of the 35 mA peak, and every tap takes an equal
+# share, so a path counts its squares weighted by the square of the current
+# it carries (the "effective" column). Limits from section 2.15: TopMetal1
+# 15 mA/um, TopMetal2 16 mA/um.
 #
-#   path                  width  length  squares  ohm    mA/um
-#   out bus               10     82      8.2      0.023  3.5
-#   out fingers P, 7      4      64      16       0.007  1.25
-#   out fingers N, 7      4      19      4.8      0.002  1.25
-#   vhv bus               10     102     10.2     0.029  3.5
-#   vhv fingers, 7        4      69      17       0.007  1.25
-#   vss bus               10     111     11.1     0.032  3.5
-#   vss fingers, 7        4      26      6.5      0.003  1.25
+#   path               metal    width  length  effective sq  ohm     mA/um
+#   out bus            TM1+TM2  10     84      3.2           0.028   3.5
+#   out fingers P x7   TM1      4.3    64      4.1 / 7       0.012   1.2
+#   out fingers N x7   TM1      4.3    19      0.8 / 7       0.002   1.2
+#   vhv bus            TM1+TM2  10     104     2.6           0.023   3.5
+#   vhv fingers x7     TM1      4.3    59      3.9 / 7       0.012   1.2
+#   vss bus            TM1+TM2  10     113     2.6           0.023   3.5
+#   vss fingers x7     TM1      4.3    16      1.0 / 7       0.003   1.2
 #
-# P side: out 0.030 + vhv 0.036 ohm against Ron 1.42 ohm (tt), 2.1 ohm (ss_hot).
-# N side: out 0.025 + vss 0.035 ohm against Ron 1.44 ohm (tt).
-# TopMetal limits are 15 and 16 mA/um.
+# P switch: out 0.040 and vhv 0.035 ohm. N switch: out 0.030 and vss 0.026
+# ohm. Ron is 1.42 (P) and 1.44 ohm (N) at tt, so each path is under 3%.
 
-set kit $env(PDK_ROOT)/ihp-sg13g2
 # start clean: load would read an old cell from disk and draw over it
 file delete -force build/layout
 file mkdir build/layout
@@ -45,11 +45,13 @@ proc device {cell type params} {
     save $cell
 }
 
-# via stack from Metal2 up to TopMetal1; the TopMetal1 above must cover the box
-proc stack {x0 y0 x1 y1} {
+# via stack from Metal2 up to TopMetal1 over a box. TopVia1 goes only under
+# the TopMetal1 from t0 to t1 (default: the whole box), 0.32 um inside it.
+proc stack {x0 y0 x1 y1 {t0 ""} {t1 ""}} {
+    if {$t0 eq ""} {lassign [list $x0 $x1] t0 t1}
     rect {m3 m4 m5} $x0 $y0 $x1 $y1
     rect {via2 via3 via4} [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
-    rect via5 [expr {$x0 + 0.35}] [expr {$y0 + 0.35}] [expr {$x1 - 0.35}] [expr {$y1 - 0.35}]
+    rect via5 [expr {max($x0, $t0 + 0.32)}] [expr {$y0 + 0.35}] [expr {min($x1, $t1 - 0.32)}] [expr {$y1 - 0.35}]
 }
 
 # bus: TopMetal1 and TopMetal2, with TopVia2 only in the band v0 v1, which
@@ -99,9 +101,14 @@ proc tapline {diff cont x0 y0 x1 y1 {grow 0.15}} {
     rect m1 [expr {$x0 - $ex}] [expr {$y0 - $ey}] [expr {$x1 + $ex}] [expr {$y1 + $ey}]
 }
 
-# Devices. Finger pitch is L + 0.38 um: 0.88 um (P) and 0.98 um (N).
+# Devices, sized as in the schematic. A switch unit is ten 10 um fingers
+# (42 P units, 13 N units) with no ring of its own, because the array's tap
+# strips and ring tie its well. Finger pitch is L + 0.38 um: 0.88 um (P) and
+# 0.98 um (N).
 device switch_p pmos {w 10 l 0.5 nf 10 guard 0}
 device switch_n nmos {w 10 l 0.6 nf 10 guard 0}
+
+# final stages, each in its own ring
 device final_p_p pmos {w 10 l 0.5 nf 10 guard 1}
 device final_p_n nmos {w 10 l 0.6 nf 4 guard 1}
 device final_n_p pmos {w 7.5 l 0.5 nf 5 guard 1}
@@ -110,9 +117,10 @@ device final_n_n nmos {w 5 l 0.6 nf 3 guard 1}
 load dashu_bridge
 set pitch {p 0.88 n 0.98}
 
-# Array grid. Units sit 12 um apart so that each carries one 4 um out finger
-# and one 4 um supply finger with 2 um gaps. Rows sit 11.18 um apart, which
-# puts a tap strip exactly where the generator would put a unit's own ring.
+# Array grid. Units sit 12 um apart, so that each carries one out finger and
+# one supply finger of TopMetal1, 4.3 um wide with 1.7 um gaps. Rows sit
+# 11.18 um apart, which puts a tap strip exactly where the generator would
+# put a unit's own ring.
 set unit 12.0
 set row 11.18
 set columns 7
@@ -128,7 +136,7 @@ set ringleft -8.5
 set ringright 78.0
 
 # supply fingers stop 2 um short of the out bus; buses are 10 um tall
-set outbus {-5 79}
+set outbus {-5.15 79}
 set supplybus(p) {66 76}
 set supplybus(n) {-33 -23}
 foreach side {p n} {
@@ -152,8 +160,10 @@ foreach side {p n} {
             # drains to the out finger, sources to the supply finger
             set sy0 [expr {$y + ($out > 0 ? 0.15 : -4.8)}]
             set sy1 [expr {$y + ($out > 0 ? 4.8 : -0.15)}]
-            stack [expr {$x - 4.5}] $sy0 [expr {$x - 1}] $sy1
-            stack [expr {$x + 1}] [expr {2 * $y - $sy1}] [expr {$x + 4.5}] [expr {2 * $y - $sy0}]
+            set pad [expr {5 * [dict get $pitch $side]}]
+            stack [expr {$x - $pad}] $sy0 [expr {$x + $pad}] $sy1 [expr {$x - 5.15}] [expr {$x - 0.85}]
+            stack [expr {$x - $pad}] [expr {2 * $y - $sy1}] [expr {$x + $pad}] [expr {2 * $y - $sy0}] \
+                [expr {$x + 0.85}] [expr {$x + 5.15}]
 
             # gate bars on to the next unit or to the gate spine
             set xnext [expr {$c == 0 ? $ringleft + 1.1 : $x - $unit + 4}]
@@ -199,8 +209,8 @@ foreach side {p n} {
     # comb: out fingers down or up into the out bus, supply fingers into their bus
     for {set c 0} {$c < $columns} {incr c} {
         set x [expr {$c * $unit}]
-        rect m6 [expr {$x - 5}] [expr {min(0, $ylast)}] [expr {$x - 1}] [expr {max(0, $ylast)}]
-        rect m6 [expr {$x + 1}] [expr {min(7 * $d, $bus0)}] [expr {$x + 5}] [expr {max(7 * $d, $bus1)}]
+        rect m6 [expr {$x - 5.15}] [expr {min(0, $ylast)}] [expr {$x - 0.85}] [expr {max(0, $ylast)}]
+        rect m6 [expr {$x + 0.85}] [expr {min(7 * $d, $bus0)}] [expr {$x + 5.15}] [expr {max(7 * $d, $bus1)}]
     }
 }
 bus [lindex $outbus 0] -5 [lindex $outbus 1] 5 -2.8 2.8
@@ -236,7 +246,8 @@ foreach {side y w_n nf_n w_p nf_p ydrive} {
     rect m2 [expr {$xn}] $d0 [expr {$ringleft + 2.1}] $d1
     label [expr {$side eq "p" ? "gp" : "gn"}] c m2
 
-    # gate bars joined top and bottom, input from the left
+    # gate bars joined top and bottom, input from the left on the bar away
+    # from the out bus
     set g_n [expr {$w_n / 2.0 + 0.22}]
     set g_p [expr {$w_p / 2.0 + 0.22}]
     foreach sign {1 -1} {
@@ -247,8 +258,8 @@ foreach {side y w_n nf_n w_p nf_p ydrive} {
         rect m2 $xj [expr {min($yn, $yp) - 0.1}] [expr {$xj + 0.3}] [expr {max($yn, $yp) + 0.1}]
         rect m2 $xj [expr {$yp - 0.1}] [expr {$xp}] [expr {$yp + 0.1}]
     }
-    set yin [expr {$y + $ydrive}]
-    rect m2 -36 [expr {$yin - 0.1}] $xn [expr {$yin + 0.1}]
+    set input($side) [expr {$y + $ydrive}]
+    rect m2 -36 [expr {$input($side) - 0.1}] $xn [expr {$input($side) + 0.1}]
 }
 
 # supply spines over the inverter columns
@@ -262,8 +273,8 @@ bus -24.5 $vhv0 79 $vhv1 71.6 $vhv1
 # ports in the schematic's order
 set index 0
 foreach {name layer x0 y0 x1 y1} [list \
-    drive_p m2 -36 43.62 -35 43.82 \
-    drive_n m2 -36 -17.62 -35 -17.42 \
+    drive_p m2 -36 [expr {$input(p) - 0.1}] -35 [expr {$input(p) + 0.1}] \
+    drive_n m2 -36 [expr {$input(n) - 0.1}] -35 [expr {$input(n) + 0.1}] \
     out m7 75 -2 79 2 \
     vhv m7 75 $vhv0 79 $vhv1 \
     vss m7 75 $vss0 79 $vss1] {
