@@ -12,17 +12,19 @@ test: unit signoff
 unit:
 	tclsh tests/measure.test
 
-signoff:
+# every configuration in signoff/, the drawn bridge first
+signoff: extracted
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/dashu_bridge.toml
 	signoff run $(CONFIG)
 
-sim:
+sim: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # burst bench at tt, then a plot of the switch node, both gates and the
 # motional current
-demo:
+demo: extracted
 	signoff sim $(CONFIG) burst --corner tt
 	tclsh scripts/burst_plot.tcl build/signoff/dashu.sim.burst/spec/burst/tt/burst.dat doc/burst_tt.png
 
@@ -61,11 +63,19 @@ crossings:
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-png
+.PHONY: layout extracted layout-png
 
 layout:
 	$(MAGIC) layout/dashu_bridge.tcl
 	test -s build/layout/dashu_bridge.mag
+
+# Magic's extraction with the parallel fingers merged, the netlist that the
+# benches simulate
+extracted: layout
+	mkdir -p build/merged
+	grep -v '^extracted = ' signoff/dashu_bridge.toml > build/merged/extract.toml
+	signoff extract build/merged/extract.toml dashu_bridge
+	tclsh layout/merge_fingers.tcl build/extracted/dashu_bridge.spice build/merged/dashu_bridge.spice
 
 # Magic takes its layer colours from a display, so the plot runs under
 # xvfb-run (Debian's xvfb) with the Cairo display.
