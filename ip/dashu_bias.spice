@@ -6,37 +6,57 @@ xenp en_b en_hv vhv vhv sg13_hv_pmos w=0.5u l=0.5u ng=1      ; small, L rated fo
 xenn en_b en_hv vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1      ; small, L rated for 3.6 V gate
 
 * power-down clamps
-xclampp vbp en_hv vhv vhv sg13_hv_pmos w=0.5u l=0.5u ng=1    ; only holds the gates of the limiters
+xclampp vbp en_hv vhv vhv sg13_hv_pmos w=0.5u l=0.5u ng=1    ; only holds gates and the bypass
+xclampl loop en_hv vhv vhv sg13_hv_pmos w=0.5u l=0.5u ng=1
 xclampn vbn en_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
+xclampr ready en_hv vhv vhv sg13_hv_pmos w=0.5u l=0.5u ng=1  ; keeps the boost off while vbp is clamped
 
-* pmos mirror
-xpdiode vbp vbp vhv vhv sg13_hv_pmos w=2u l=2u ng=1          ; the unit the shifter limiters mirror
-xpmirror vbn vbp vhv vhv sg13_hv_pmos w=2u l=2u ng=1         ; 1:1 with the diode
-
-* nmos pair
+* loop
+* The loop node carries only the loop's own gates. With vbp's bypass and
+* the limiters on it, it settled with C/(gm (1 - loop gain)), about 0.6 us
+* at ss_hot.
+xpdiode loop loop vhv vhv sg13_hv_pmos w=2u l=2u ng=1        ; the unit that vbp copies
+xpmirror vbn loop vhv vhv sg13_hv_pmos w=2u l=2u ng=1        ; 1:1 with the diode
 xndiode vbn vbn vss vss sg13_hv_nmos w=2u l=4u ng=1          ; long, for low vhv sensitivity
-xnwide vbp vbn degeneration vss sg13_hv_nmos w=8u l=4u ng=4  ; four units of the diode, K = 4
+xnwide loop vbn degeneration vss sg13_hv_nmos w=8u l=4u ng=4 ; four units of the diode, K = 4
 xr degeneration vss vss rppd w=1u l=28.5u b=4               ; about 38 kOhm, 5 uA at tt
 
+* output branch
+* Two units at twice the reference current set vbp at the loop's own gate
+* voltage, so vbp settles with C/(2 gm) and its kicks stay off the loop.
+xsink vbp vbn vss vss sg13_hv_nmos w=4u l=4u ng=2            ; two units of xndiode
+xpout vbp vbp vhv vhv sg13_hv_pmos w=4u l=2u ng=2            ; two units of xpdiode
+
+* output boost
+* At wake-up the bypass must move about 1.3 V. xboost pulls vbp down until
+* the sensed output current passes the target, about 60% of its final value,
+* then ready rises to near vhv and xboost is off.
+xsense ready vbp vhv vhv sg13_hv_pmos w=0.5u l=2u ng=1       ; about 28% of a unit
+xtarget ready vbn vss vss sg13_hv_nmos w=0.5u l=6u ng=1      ; about 16% of the reference
+xboost vss ready vbp vhv sg13_hv_pmos w=2u l=0.5u ng=1       ; stronger ones overshoot at ff_hot
+
 * start-up leg
-* While vbn sits near vss the weak pull-up lifts kick and xinject pulls vbp
-* down, which starts the loop. Once the reference runs, xkickn holds kick
-* near vss and only the pull-up current (about 3% of the reference) remains.
-xkickp kick en_b vhv vhv sg13_hv_pmos w=0.3u l=200u ng=1     ; about 0.15 uA, far below what xkickn sinks
+* While vbn sits near vss the weak pull-up lifts kick and xinject pulls the
+* loop node down, which starts the loop. Once the reference runs, xkickn
+* holds kick near vss and only the pull-up current (about 2% of the
+* reference) remains.
+xkickp kick en_b vhv vhv sg13_hv_pmos w=0.3u l=200u ng=1     ; about 0.1 uA, far below what xkickn sinks
 xkickn kick vbn vss vss sg13_hv_nmos w=2u l=4u ng=1          ; same as xndiode, trips at a fraction of the reference
 xkickoff kick en_b vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1
-xinject vbp kick vss vss sg13_hv_nmos w=0.5u l=2u ng=1       ; long, keeps the overshoot on vbp below 2x
+xinject loop kick vss vss sg13_hv_nmos w=0.5u l=2u ng=1      ; long, limits the loop's overshoot
 
 * vbp bypass to vhv
 * Each shifter edge kicks vbp through the limiters' drain overlap, by about
 * 25% of the current with the gates alone on the node. Two units hold the
-* kick near 2%.
+* kick near 3% at ff_hot.
 xbypass1 vbp vhv cap_cmim w=30u l=30u
 xbypass2 vbp vhv cap_cmim w=30u l=30u
 
 * wire estimates
-xwvbp vbp vss cparasitic c=10f           ; local strap to the mirror pair
-xwvbn vbn vss cparasitic c=10f           ; three gates and the clamp
+xwvbp vbp vss cparasitic c=10f           ; strap to the output pair and the boost
+xwloop loop vss cparasitic c=5f          ; local to the mirror pair
+xwvbn vbn vss cparasitic c=10f           ; five gates and the clamp
+xwready ready vss cparasitic c=3f
 xwdegeneration degeneration vss cparasitic c=5f
 xwkick kick vss cparasitic c=5f          ; along the 200 um pull-up
 xwenb en_b vss cparasitic c=3f
