@@ -28,12 +28,14 @@ xsink vbp vbn vss vss sg13_hv_nmos w=4u l=4u ng=2            ; two units of xndi
 xpout vbp vbp vhv vhv sg13_hv_pmos w=4u l=2u ng=2            ; two units of xpdiode
 
 * output boost
-* At wake-up the bypass must move about 1.3 V. xboost pulls vbp down until
-* the sensed output current passes the target, about 60% of its final value,
-* then ready rises to near vhv and xboost is off.
+* At wake-up the bypass must move about 1.3 V. While the sensed output
+* current is short of the target, about 80% of its final value, the
+* shortfall leaves vbp through xshort and xboost copies it about 100 times.
+* Past the target ready rises to near vhv and both are off.
 xsense ready vbp vhv vhv sg13_hv_pmos w=0.5u l=2u ng=1       ; about 28% of a unit
-xtarget ready vbn vss vss sg13_hv_nmos w=0.5u l=6u ng=1      ; about 16% of the reference
-xboost vss ready vbp vhv sg13_hv_pmos w=2u l=0.5u ng=1       ; stronger ones overshoot at ff_hot
+xtarget ready vbn vss vss sg13_hv_nmos w=0.5u l=4.5u ng=1    ; about 22% of the reference
+xshort ready ready vbp vhv sg13_hv_pmos w=0.3u l=4u ng=1     ; weak diode, keeps ready's swing small
+xboost vss ready vbp vhv sg13_hv_pmos w=4u l=0.5u ng=1       ; wide and short against xshort, for the gain
 
 * start-up leg
 * While vbn sits near vss the weak pull-up lifts kick and xinject pulls the
@@ -47,10 +49,11 @@ xinject loop kick vss vss sg13_hv_nmos w=0.5u l=2u ng=1      ; long, limits the 
 
 * vbp bypass to vhv
 * Each shifter edge kicks vbp through the limiters' drain overlap, by about
-* 25% of the current with the gates alone on the node. Two units hold the
-* kick near 3% at ff_hot.
+* 25% of the current with the gates alone on the node. Three units hold it
+* under 3% at every corner, where two left 3.9% at ff_hot with wcs passives.
 xbypass1 vbp vhv cap_cmim w=30u l=30u
 xbypass2 vbp vhv cap_cmim w=30u l=30u
+xbypass3 vbp vhv cap_cmim w=30u l=30u
 
 * wire estimates
 xwvbp vbp vss cparasitic c=10f           ; strap to the output pair and the boost
