@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set paths [measure::case_files $argv wake_*.dat]
 
 set settles {}
+set finals {}
 set edges {}
 set overlaps {}
 set peaks {}
@@ -17,30 +18,36 @@ foreach path $paths {
     }
 
     # Reference settling: the last time the current lies outside 5% of its
-    # final value, taken as the mean of the last 100 ns.
+    # final value, taken as the mean of the last 100 ns. A reference that
+    # never starts (under 1 uA at the end, a fifth of its design value) or
+    # is still outside the band in the last 100 ns is given the whole run
+    # after the enable, 2.49 us on the wake bench. That is above the row's
+    # 2 us, so such a case fails by its figure instead of stopping the script.
     set current [measure::column $table iref]
     set end [lindex $times end]
     set final [measure::mean $times $current [expr {$end - 100e-9}] $end]
-    if {$final <= 0} {
-        error "$case: the reference carries no current at the end"
-    }
-    set settled $start
-    foreach t $times i $current {
-        if {$t > $start && abs($i - $final) > 0.05 * $final} {
-            set settled $t
+    set settled $end
+    if {$final >= 1e-6} {
+        set settled $start
+        foreach t $times i $current {
+            if {$t > $start && abs($i - $final) > 0.05 * $final} {
+                set settled $t
+            }
+        }
+        if {$settled > $end - 100e-9} {
+            set settled $end
         }
     }
-    if {$settled > $end - 100e-9} {
-        error "$case: the reference has not settled by the end of the run"
-    }
 
-    # First switch-node edge, in either direction.
+    # First switch-node edge, in either direction. A node that never
+    # switches, as when the reference never starts, is given the whole run
+    # after the enable in the same way.
     set out [measure::column $table out]
     set supply [measure::column $table vhv]
     set half [expr {0.5 * [measure::value_at $times $supply $start]}]
     set edge [lindex [measure::crossings $times $out $half both $start] 0]
     if {$edge eq ""} {
-        error "$case: the switch node never crosses half the supply"
+        set edge $end
     }
 
     # Until the first P quarter only the park may switch, so vhv current
@@ -60,11 +67,13 @@ foreach path $paths {
     set peak [measure::peak $current]
     set park_peak [measure::peak $before]
     measure::report ${case}_bias_settle_us [expr {1e6 * ($settled - $start)}]
+    measure::report ${case}_bias_final_ua [expr {1e6 * $final}]
     measure::report ${case}_first_edge_us [expr {1e6 * ($edge - $start)}]
     measure::report ${case}_overlap_ns [expr {1e9 * $overlap}]
     measure::report ${case}_ihv_peak_ma [expr {1e3 * $peak}]
     measure::report ${case}_ihv_before_p_ma [expr {1e3 * $park_peak}]
     lappend settles [expr {$settled - $start}]
+    lappend finals $final
     lappend edges [expr {$edge - $start}]
     lappend overlaps $overlap
     lappend peaks $peak
@@ -72,6 +81,7 @@ foreach path $paths {
 }
 
 measure::report bias_settle_us [expr {1e6 * [measure::worst $settles max]}]
+measure::report bias_final_ua [expr {1e6 * [measure::worst $finals min]}]
 measure::report first_edge_us [expr {1e6 * [measure::worst $edges max]}]
 measure::report overlap_ns [expr {1e9 * [measure::worst $overlaps max]}]
 measure::report ihv_peak_ma [expr {1e3 * [measure::worst $peaks max]}]

@@ -172,6 +172,35 @@ test wake-post-3 "a case without the reference current fails" -body {
     fails wake_post.tcl [file join $cases missing_column.dat]
 } -result 1
 
+# A reference that never starts or never settles gives the whole run after
+# the enable (2.9 us here) as a figure that fails the row, not an error.
+test wake-post-4 "a reference that never starts: settling and edge are the whole run" -body {
+    set f [figures wake_post.tcl [file join $cases wake_dead.dat]]
+    list [near [dict get $f bias_settle_us] 2.9 0.002] [near [dict get $f first_edge_us] 2.9 0.002] \
+        [near [dict get $f bias_final_ua] 0.002 0.0001]
+} -result {1 1 1}
+
+test wake-post-5 "a reference still ringing at the end: settling is the whole run, edge as found" -body {
+    set f [figures wake_post.tcl [file join $cases wake_ringing.dat]]
+    list [near [dict get $f bias_settle_us] 2.9 0.002] [near [dict get $f first_edge_us] 1.1 0.002]
+} -result {1 1}
+
+foreach {name order} {order-1 {wake_dead.dat wake_slow.dat} order-2 {wake_slow.dat wake_dead.dat}} {
+    test wake-post-dead-$name "a dead case is the worst, files in $order" -body {
+        set f [figures wake_post.tcl {*}[lmap file $order {file join $cases $file}]]
+        list [near [dict get $f bias_settle_us] 2.9 0.002] [near [dict get $f first_edge_us] 2.9 0.002] \
+            [near [dict get $f bias_final_ua] 0.002 0.0001] [near [dict get $f ihv_before_p_ma] 5.0 0.001]
+    } -result {1 1 1 1}
+}
+
+test wake-post-6 "a garbled file fails" -body {
+    fails wake_post.tcl [file join $cases garbled_number.dat]
+} -result 1
+
+test wake-post-7 "a missing file fails" -body {
+    fails wake_post.tcl [file join $cases no_such_file.dat]
+} -result 1
+
 foreach {name order} {order-1 {powerdown_a.dat powerdown_b.dat} order-2 {powerdown_b.dat powerdown_a.dat}} {
     test powerdown-post-$name "worst total and its parts, files in $order" -body {
         set f [figures powerdown_post.tcl {*}[lmap file $order {file join $cases $file}]]

@@ -202,6 +202,31 @@ proc wake_case {name tau edge falling pstart spikes} {
 wake_case wake_slow.dat 200e-9 1.2e-6 1 1.3e-6 {0.8e-6 5e-3 1.35e-6 0.3}
 wake_case wake_late.dat 100e-9 1.5e-6 0 1.4e-6 {0.9e-6 2e-3 1.45e-6 0.7}
 
+# wake_dead: the reference never starts (2 nA of leakage) and the node stays
+# at the supply. wake_ringing: the reference rings by 20% around 5 uA to the
+# end of the run and the node falls at 1.2 us. Enable at 100 ns and a 3 us
+# run as above, so each unsettled figure is the whole run after the enable.
+proc wake_unsettled {name shape} {
+    global supply pi
+    set rows {}
+    for {set index 0} {$index <= 3000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        set en [expr {$t < 100e-9 ? 0.0 : 1.2}]
+        set phase [expr {$t < 1.3e-6 ? 0.0 : 1.2}]
+        if {$shape eq "dead"} {
+            set iref [expr {$t < 100e-9 ? 0.0 : 2e-9}]
+            set out $supply
+        } else {
+            set iref [expr {$t < 100e-9 ? 0.0 : 5e-6 * (1 + 0.2 * sin(2 * $pi * ($t - 100e-9) / 200e-9))}]
+            set out [expr {$t < 1.2e-6 ? $supply : 0.0}]
+        }
+        lappend rows [list $t $en $phase $out $iref $supply 0.0 $supply 1e-6]
+    }
+    write_table $name {time en phase_p out iref gp gn vhv ihv} $rows
+}
+wake_unsettled wake_dead.dat dead
+wake_unsettled wake_ringing.dat ringing
+
 # Powerdown cases: case a 3 uA from vhv and 0.5 uA from vdd, case b 1 uA
 # and 4 uA, so the worst total is b's 5 uA with the vdd part larger.
 proc powerdown_case {name high low} {
