@@ -14,10 +14,10 @@ xd2n en_hv enable_b 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
 xdut en_hv vbp vhv 0 dashu_bias
 
 * limiter gates of both level shifters and their wire
-xload1 vhv vbp vhv vhv sg13_hv_pmos w=10u l=2u ng=1
-xload2 vhv vbp vhv vhv sg13_hv_pmos w=10u l=2u ng=1
-xload3 vhv vbp vhv vhv sg13_hv_pmos w=10u l=2u ng=1
-xload4 vhv vbp vhv vhv sg13_hv_pmos w=10u l=2u ng=1
+xload1 vhv vbp vhv vhv sg13_hv_pmos w=8u l=2u ng=4
+xload2 vhv vbp vhv vhv sg13_hv_pmos w=8u l=2u ng=4
+xload3 vhv vbp vhv vhv sg13_hv_pmos w=8u l=2u ng=4
+xload4 vhv vbp vhv vhv sg13_hv_pmos w=8u l=2u ng=4
 xwire vbp 0 cparasitic c=30f
 
 * replica of the reference current
@@ -45,19 +45,24 @@ meas tran ipeak max iout from=0 to=3.0u
 let ikick = abs(@n.xdut.xkickp.nsg13_hv_pmos[ids])
 meas tran istart avg ikick from=2.6u to=3.0u
 
-* block, load and replica current while disabled
+* block current while running, the replica's taken off
 let isupply = -i(vhv)
+meas tran irun avg isupply from=2.6u to=3.0u
+
+* block, load and replica current while disabled
 meas tran ioff avg isupply from=4.5u to=5u
 
 let iref_ua = iref*1e6
 let settle_us = (t_settle - t_enable)*1e6
 let ipeak_ua = ipeak*1e6
 let istart_ua = istart*1e6
+let irun_ua = (irun - iref)*1e6
 let ioff_ua = ioff*1e6
 echo "iref_ua = $&iref_ua"
 echo "settle_us = $&settle_us"
 echo "ipeak_ua = $&ipeak_ua"
 echo "istart_ua = $&istart_ua"
+echo "irun_ua = $&irun_ua"
 echo "ioff_ua = $&ioff_ua"
 .endc
 .end
