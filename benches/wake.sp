@@ -1,8 +1,8 @@
 Dashu wake bench: enable to reference settling and first switch-node edge
 *
-* Four cases: the switch node idling high (its free state, the wider PMOS
-* leaks more) or held at 0 V until the run starts, each with the enable 1 ns
-* after and 1 ns before a clock edge. Both latch nodes of both phase shifters
+* Four cases: the switch node held at vhv (its idle state where the wider
+* PMOS leaks more) or at 0 V for the first nanosecond, each with the enable
+* 1 ns after and 1 ns before a clock edge. Both latch nodes of both phase shifters
 * start at 0 V, the state a long power-down leaves, so a shifter that read
 * such a node as a phase would show here as overlap and vhv current.
 * scripts/wake_post.tcl takes the worst case.
@@ -23,9 +23,13 @@ vsup_bench vdd_bench 0 {vdd}
 .include sequence.spice
 .include fixture.spice
 
-* switch node held at 0 V for the first nanosecond when outlow = 1
+* Switch node held for the first nanosecond, at 0 V when outlow = 1 and at
+* vhv otherwise. Left free, it has no DC path but leakage with both switches
+* off, and the operating point failed at fs and 0 C.
 vhold hold 0 pwl(0 {outlow} 1n {outlow} 2n 0)
 shold out 0 hold 0 hold_switch
+vhold_high hold_high 0 pwl(0 {1 - outlow} 1n {1 - outlow} 2n 0)
+shold_high out vhv hold_high 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
 * reference current read by a replica of the bias's diode device, its gate
@@ -33,10 +37,6 @@ shold out 0 hold 0 hold_switch
 bgate vbp_copy 0 v=v(xcore.vbp)
 xreplica replica vbp_copy vhv vhv sg13_hv_pmos w=2u l=2u ng=1
 bdrain replica 0 v=v(xcore.vbp)
-
-* With both switches off, out has no DC path but leakage at fs and 0 C, and
-* the operating point failed there. The guess puts it where it idles.
-.nodeset v(out)={vhv*(1 - outlow)}
 
 * both latch nodes of both phase shifters low at the start
 .ic v(xcore.phase_p_hv)=0 v(xcore.xshift_p.out_bar)=0 v(xcore.phase_n_hv)=0 v(xcore.xshift_n.out_bar)=0

@@ -74,8 +74,9 @@ shifter limiters' gate capacitance into ``vbp`` and moved the reference
 current by about 25%, so the wake bench read bias_settle_us as 2.29 at tt,
 above the specification's 2 us. Two cap_cmim units of 30 × 30 um from
 ``vbp`` to vhv now hold the node, and the same run gives 0.79 us at tt and
-0.39 us at ss_cold. The whole signoff run gives 1.88 us at ss_hot, which
-leaves little margin there, and the corner work has to look at it again.
+0.39 us at ss_cold. The whole signoff run gave 1.88 us at ss_hot, which
+left little margin there. The reference has since been reworked, with a
+third bypass unit (below).
 
 Burst bench operating point fell back to a transient
 ----------------------------------------------------
@@ -165,6 +166,102 @@ Wake bench operating point failed at fs and 0 C
 In run crossings (22 December 2026) the wake bench's two cases with ``out``
 idling high stopped in the operating point at fs_cold_low and
 fs_cold_high, with gmin and source stepping failing. With both switches off
-the switch node has no DC path but leakage. A ``.nodeset`` now puts ``out``
-at the level it idles at (vhv, or 0 V in the held-low cases), and the four
-cases converge at fs_cold_low.
+the switch node has no DC path but leakage. A ``.nodeset`` at vhv let the
+old reference converge there but not the reworked one. The high cases now
+hold ``out`` at vhv for the first nanosecond, as the low cases hold it at
+0 V, and all four cases converge at every crossing (run crossings-final).
+
+Reference settled slowly at ss_hot, second time
+-----------------------------------------------
+
+The whole beta-multiplier loop sat on ``vbp``, which carried the 2.7 pF
+bypass and the limiter gates, about 3.35 pF. The start-up leg released at
+about half the final current, and from there the loop crept up on its own
+closed-loop pole, C/(gm (1 - loop gain)) = 3.35 pF/(14.7 uS x 0.37), about
+0.6 us at ss_hot where the PMOS diode's gm is lowest. Going from 52% to 95%
+took 2.3 time constants, 1.88 us in the wake bench and 1.99 us in the bias
+bench. Shifter edges during the park landed on that slow node too. The loop
+now has a light node of its own (``loop``), and an output branch of two
+units at twice the reference current drives ``vbp``, which then settles with
+C/(2 gm), about 150 ns at ss_hot. Block bench runs of 22 December 2026: the
+wake figure went from 1.881 to 0.540 us at ss_hot, and startup.iref_pct
+from 92.5% to 99.999%.
+
+Output branch alone was slower at ss_cold
+-----------------------------------------
+
+Without help the output branch slewed ``vbp`` from vhv at only 10 uA, so the
+bias bench at ss_cold went from 0.39 to 0.93 us. A boost now copies about a
+hundred times the shortfall of a sensed copy of the output current below
+about 80% of its final value.
+
+Boost drew current while disabled
+---------------------------------
+
+The first boost had ``ready`` clamped low while ``vbp`` was clamped high, so
+it fought the clamp and drew 30 to 90 uA in power-down. ``ready`` is now
+clamped to vhv.
+
+Switched boost overshot
+-----------------------
+
+A boost switched by a rail-to-rail ``ready`` overshot by 24% at sf, 0 C,
+vhv 3.6 V, because ``ready`` lagged about 20 ns behind a 20 ns slew, and a
+higher threshold still overshot 6 to 9% at tt and ff_hot. The proportional
+boost through ``xshort`` has no overshoot (peak equals final current at
+every corner).
+
+Two bypass units left little room
+---------------------------------
+
+With the faster output branch, shifter kicks on ``vbp`` reached 3.9% of the
+current at ff_hot with wcs passives. A third 30 x 30 um unit brings the
+worst corner and crossing to 2.7%. A split kick pull-up was also tried and
+dropped, because it leaked 16 to 21 nA in power-down and did not start the
+reference faster.
+
+Layout: cells left from the previous run
+----------------------------------------
+
+Magic's ``load`` read the previous run's cells from build/layout and the
+script drew over them, so a ring contact grew by 0.1 um and failed M1.e.
+The script now clears build/layout before drawing.
+
+Layout: TopVia2 over TopVia1
+----------------------------
+
+Where the two vias were painted stacked, Magic wrote TopVia2 cuts of the
+wrong size and spacing (458 TV2.a and 786 TV2.b errors in KLayout's DRC).
+The bus fingers are now TopMetal1 alone, and TopVia2 sits only in bands of
+the buses clear of TopVia1.
+
+Layout: ring rules
+------------------
+
+A 0.3 um ring diffusion with no device beside it gave 0.84 um of
+ThickGateOx (TGO.f), so the ring sides are 0.4 um. The wide ring tie merged
+with the ring 0.185 um from the top gate bar (M1.e), so the outer ring sides
+moved 0.1 um out. Corner contacts of the ring had no end cap (M1.c1), so the
+tap Metal1 now runs 0.05 um past the ends. After widening, the nwell
+enclosed the ring by only 0.57 um (NW.e1), and it now extends 0.82 um beyond
+the ring's centre line.
+
+Layout: blank picture
+---------------------
+
+Magic's ``plot pnm`` under ``-dnull`` loads no layer colours and drew an
+almost blank picture. ``make layout-png`` runs Magic under xvfb-run with the
+Cairo display.
+
+Extracted bridge ran ten times slower
+-------------------------------------
+
+Magic extracts each of the bridge's 572 fingers as a transistor, and a power
+run on that netlist took 6 min against 30 s on the schematic, so a whole
+sign-off with every row extracted would not fit CI. ``make extracted`` now
+merges fingers that are in parallel (same model, length, gate, bulk and
+source-drain pair), adding widths, finger counts and junction areas and
+perimeters, as LVS merges them. At tt and vhv 3.0 V the merged netlist gives
+efficiency 95.54% and vds_on 3.283% against 95.57% and 3.273% finger by
+finger (runs merged-tt and fingers-tt, 22 December 2026), in 42 s instead of
+6 min.
