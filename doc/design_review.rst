@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design by reviewers who worked concrete cases
 through it, and fixed after their findings. A second review of the plan added
-case S1. The table keeps each finding with the test or run that covers it and
-whether that has run. "Signoff" means the bench runs in every
-``signoff run signoff/dashu.toml``, so in CI, at every corner the row names.
+case S1, the review of the first whole circuit added R13 to R17, and the
+review of the drawn core added L1 to L3. The table keeps each finding with
+the test or run that covers it and whether that has run. "Signoff" means the
+bench runs in every ``signoff run signoff/dashu.toml``, so in CI, at every
+corner the row names. Runs named here are listed in the README.
 
 .. list-table::
    :header-rows: 1
@@ -51,8 +53,10 @@ whether that has run. "Signoff" means the bench runs in every
      - The reset state requests the park, then one dead quarter and P at
        most six clocks after ``en``.
      - Wake bench (signoff): ``out`` idling high and held low, ``en`` 1 ns
-       after and before a clock edge. first_edge_us is 1.534 at tt and 1.535
-       at ss_cold (limit 2).
+       after and before a clock edge. first_edge_us is 1.534 at tt and 1.536
+       at ss_hot in run drawn-8 (limit 2), and at most 1.536 at every
+       crossing (run crossings-final). The high cases hold ``out`` at vhv
+       for the first nanosecond (doc/failures.rst).
    * - R5
      - The power-down figure left out the sequencer's clock.
      - serious
@@ -64,20 +68,19 @@ whether that has run. "Signoff" means the bench runs in every
      - Starting the power bench at the source edge left the motional current
        wrong, so vds_on read anywhere from 0 to 8%.
      - serious
-     - A one-cycle pre-run measures the phase-to-switch delay and the phase
-       sources are moved earlier by it; the post script fails a run whose
-       last two turn-on voltages differ by more than 0.3 point.
+     - A pre-run measures the phase-to-switch delay and the phase sources
+       are moved earlier by it. The post script fails a run whose last two
+       turn-on voltages differ by more than 0.3 point.
      - Power bench (signoff) with ``scripts/power_post.tcl``, whose drift
-       check has a known-answer test. The 30-cycle run (below) moved
-       efficiency by 1.04 points and vds_on by 0.53 point, so the settling
-       is still open (below).
+       check has a known-answer test. The settling itself is R13.
    * - R7
      - CI did not fit its time.
      - serious
-     - Short wake bench, 34 us burst, faults on short rows.
-     - README run table with the measured times. A whole signoff run took
-       3 min 39 s on 8 cores and 12 min 1 s on 2 cores (runs full-8 and
-       full-2), without faults, which are not built yet.
+     - Short wake bench, 34 us burst, faults on short rows, and a merged
+       extraction of the bridge (L2).
+     - README run table with the measured times. The whole ``.ci/run``,
+       both configurations with three faults, took 8 min 16 s on 8 cores
+       (run drawn-8) and 27 min 16 s on 2 cores with taskset (run drawn-2).
    * - R8
      - Every on HV gate sees 3.6 V at vhv = 3.6 V.
      - serious
@@ -90,16 +93,14 @@ whether that has run. "Signoff" means the bench runs in every
      - minor
      - Sized from the whole load, 1.582 nF at the node. With the measured
        2.1 pF of drain capacitance that is 141 units, 191 pF.
-     - Power bench (signoff): vds_on_pct at most 4.42 at every corner.
-       Run shunt-225 (22 December 2026) is a copy of the project with
-       ``make shunt UNITS=166`` (225 pF) and ``make sim BENCH=power`` at tt
-       and ss_hot. It gives vds_on_pct 4.34 (tt) and 5.06 (ss_hot) against
-       3.79 and 4.42 with 141 units, so the resized array is 0.5 to 0.6
-       point lower, not the full point the review expected. Its efficiency
-       was 0.5 point higher (95.07 and 94.67 against 94.57 and 94.14). One
-       of its 20 ss_hot mismatch samples stopped at 1 ps with a time step
-       too small, and that fragile start is still open (doc/failures.rst). The product's
-       141-unit array ran all 20 ss_hot samples.
+     - Power bench (signoff): vds_on_pct at most 4.01 at every corner in run
+       drawn-8. Run shunt-166 (22 December 2026) is a copy of the project
+       with ``make shunt UNITS=166`` (225 pF), before the reference rework,
+       with ``signoff sim`` of the power bench at tt and ss_hot and 20
+       mismatch samples each. It gives vds_on_pct 3.95 (tt) and 4.88
+       (ss_hot) against 3.21 and 4.01 with 141 units in run drawn-8, so the
+       resized array is 0.7 to 0.9 point lower, near the point the review
+       expected. All 43 of its runs completed.
    * - R10
      - ``rst_n`` mid-burst released both switches with the motional current
        flowing.
@@ -121,8 +122,8 @@ whether that has run. "Signoff" means the bench runs in every
      - Skew budget of 4 ns over corners and 0.5 ns sigma.
      - Driver bench ``benches/driver.sp``, run outside CI at tt, ss_cold,
        ss_hot, ff_hot, sf and fs at 0 C: skew at most 0.27 ns, sigma 0.014
-       ns over 20 samples at tt. The power bench prints skew_ns at every
-       corner.
+       ns over 20 samples at tt. The own row ``skew_mismatch`` (R16) holds
+       the skew over the mismatch samples at tt and ss_hot in signoff.
    * - S1
      - In power-down ``vbp`` is at vhv, so the latch node that should be high
        can leak low. An output taken through an inverter of that node reads
@@ -138,46 +139,215 @@ whether that has run. "Signoff" means the bench runs in every
        vhv current before the first P quarter is about 6 mA at tt, the park's
        gate charge.
 
+   * - R13
+     - After six settling cycles the power bench read efficiency 1.0 point
+       low and vds_on 0.5 point high against a 30-cycle run.
+     - serious
+     - Both branches start at their periodic state under the ideal node
+       waveform, a five-cycle pre-run gives the motional fixed point from
+       its last four turn-on samples, and three cycles settle before the
+       four measured ones.
+     - Runs bench-final and settle-final (below): within 0.04 point of
+       efficiency and 0.03 point of vds_on at tt and ss_hot, and within
+       0.04 and 0.03 at ss_cold and ff_hot on the schematic bridge.
+   * - R14
+     - The power deck stopped at 1 ps with "timestep too small" for small
+       changes of the circuit.
+     - serious
+     - Cause found (doc/failures.rst): the stated charges stepped in at the
+       operating point, the step control fell to femtoseconds, and the
+       switch node's C/h turned round-off into branch-current errors above
+       abstol. The state now ramps in between 0.5 and 20.5 ns. No tolerance
+       was changed.
+     - 24 runs of eight load variants at tt and ss_hot (run r14, among
+       them the Cm of 280 pF that had stopped), 21 at ss_hot with mismatch
+       (run r14-mismatch), 43 of the 225 pF copy (run shunt-166), one on
+       the unmerged extraction (run fingers-tt) and the 48 power runs of
+       run drawn-8 on the merged extraction: all completed.
+   * - R15
+     - The reference settled in 1.881 us at ss_hot against the plan's 1 us,
+       and bias_startup was 92.5%.
+     - serious
+     - The beta-multiplier loop sat on the loaded ``vbp`` (3.35 pF) and crept
+       up on its closed-loop pole, about 0.6 us at ss_hot where the PMOS
+       diode's gm is lowest. The loop now has a light node of its own, an
+       output branch drives ``vbp``, and a proportional boost slews it.
+     - wake_bias (signoff) at most 0.540 us and bias_startup at least
+       99.999% at every corner (run drawn-8). The crossings run holds
+       wake.bias_settle_us to 1 us and startup.iref_pct to 95%, and all
+       pass (run crossings-final, worst 0.51 us).
+   * - R16
+     - The mismatch run stood at tt only.
+     - serious
+     - zvs_mismatch runs 20 samples at tt and ss_hot, and the own row
+       ``skew_mismatch`` holds power.skew_ns within ±4 ns over the same
+       samples.
+     - Signoff, run drawn-8: vds_on_pct 3.18 to 3.22 (tt) and 3.99 to 4.03
+       (ss_hot), skew_ns −0.069 to 0.015 ns (tt) and −0.080 to −0.004 ns
+       (ss_hot).
+   * - R17
+     - An array short of units is no fault that a row sees.
+     - minor
+     - The planted slip is units of 60 × 60 um, four times the capacitance
+       (fault_shunt_units, a patch to the array's generator).
+     - Signoff faults, run drawn-8: caught by spec:zvs. A copy with the
+       patch gave vds_on_pct 16.9 at tt.
+   * - L1
+     - The drawn buses carry the peak motional current with no resistance
+       in the extraction, so their resistance must be estimated by hand.
+     - minor
+     - Buses sized on TopMetal1 and TopMetal2 within the kit's current
+       density rule (below).
+     - Hand estimate below: worst path 0.095 Ω with vias, 6.6% of the N
+       switch's Ron at tt, against 10% allowed.
+   * - L2
+     - Magic extracts the bridge as 572 fingers, and a power run on that
+       netlist took 6 min against 30 s, which put CI out of its budget.
+     - serious
+     - ``make extracted`` merges parallel fingers, adding widths, finger
+       counts, junction areas and perimeters, as LVS does, and the
+       configurations simulate that netlist.
+     - Runs merged-tt and fingers-tt at tt and vhv 3.0 V: efficiency 95.54%
+       against 95.57% and vds_on 3.283% against 3.273%. Not compared at
+       another corner.
+   * - L3
+     - Class DE tuning rests on the transducer's Cm. With Cm 2% low the turn-on
+       voltage reaches 9.3% at tt and 9.8% at ss_hot, and 4% low gives 21.6%
+       at tt, above the specification's 10%.
+     - serious
+     - None in the circuit yet. The specification's load is the stated
+       Van Dyke model, and its later duty-ratio trim search is the place to
+       follow a transducer that differs. The datasheet will state the
+       tolerance of Cm that the fixed phases allow.
+     - Run r14 (load variants on the schematic bridge, 22 December 2026):
+       Cm 275, 280, 290 and 295 pF, Rm 30.5 and 33 ohm, C0 1.36 and 1.42 nF.
+
 Settling of the power bench
 ---------------------------
 
-R6 asks how far the power bench's figures move with 30 settling cycles in
-place of 6. The run ``make settle`` (22 December 2026) is the power bench at tt with
-24 more carrier cycles before the four measured ones, and is compared here
-with run full-8 of the README at tt.
+R13 asks that the power bench's figures lie within 0.1 point of a 30-cycle
+run. Run settle-final is ``make settle CORNER=tt`` and ``CORNER=ss_hot``,
+the power bench started from the ideal state with 30 settling cycles and no
+fitted start. Run bench-final is ``signoff sim signoff/dashu.toml power
+--samples 0`` at the same corners. Both ran on 22 December 2026 with the
+extracted bridge and the reworked reference.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 6 cycles (full-8)
-     - 30 cycles (settle)
-     - Moved
+     - tt, bench-final
+     - tt, settle-final
+     - ss_hot, bench-final
+     - ss_hot, settle-final
    * - efficiency_pct
-     - 94.57
-     - 95.61
-     - +1.04 points
+     - 95.48
+     - 95.52
+     - 94.73
+     - 94.69
+   * - efficiency_pct at vhv 3.0 V
+     - 95.34
+     - 95.37
+     - 94.73
+     - 94.69
    * - vds_on_pct
-     - 3.794
-     - 3.267
-     - −0.53 points
+     - 3.214
+     - 3.184
+     - 4.008
+     - 3.999
    * - pout_mw
-     - 16.37
+     - 16.68
      - 16.69
-     - +0.32 mW
+     - 13.50
+     - 13.49
    * - h3_dbc
-     - −14.65
-     - −14.49
-     - +0.16 dB
+     - −14.50
+     - −14.50
+     - −14.79
+     - −14.80
 
-Both figures moved by more than the 0.3 point that the bench's own drift
-check allows between the last two cycles, although that check passed. The
-tank's envelope settles with a time constant of about six carrier cycles
-(Q of 19.4 at 0.982 MHz), so after six cycles a third of the starting error
-is left and the cycle-to-cycle drift is already small. The stated state is
-the ideal class DE one, whose motional current (32.9 mA) is about 2% above
-the settled 32.4 mA. The six-cycle figures are pessimistic for efficiency,
-turn-on voltage and output power, and optimistic by 0.16 dB for the third
-harmonic, which still has 2.5 dB of margin at tt. The item stays open until
-the stated state is taken nearer to the settled one or the bench settles
-longer within its time budget.
+Before this change, six cycles from the ideal state read efficiency 1.04
+points low and vds_on 0.53 point high at tt. On the schematic bridge the
+same comparison gave differences of at most 0.04 point of efficiency and
+0.03 point of vds_on at ss_cold and ff_hot as well. At ss_hot the motional
+state moves along a line in the pre-run, and the bench then uses the
+one-mode extrapolation (state_fit = 1 in its output).
+
+Buses of the drawn bridge
+-------------------------
+
+Extraction is capacitance only, so this hand estimate is the record of the
+buses' resistance. Sheet resistances are the maxima of the kit's process
+specification (TopMetal1 0.021 Ω/sq, TopMetal2 0.0145 Ω/sq, both together
+0.0086 Ω/sq), and the current-density limits are 15 mA/um (TopMetal1) and
+16 mA/um (TopMetal2). Each of the seven comb fingers a side carries a
+seventh of the 35 mA peak, and the effective squares weight each segment by
+the square of the current it carries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Metal
+     - Width (um)
+     - Length (um)
+     - Squares
+     - Ω
+     - mA/um
+   * - out bus
+     - TopMetal1 and 2
+     - 10
+     - 84
+     - 3.2
+     - 0.028
+     - 3.5
+   * - out fingers, P side (7)
+     - TopMetal1
+     - 4.3
+     - 64
+     - 4.1 each
+     - 0.012
+     - 1.2
+   * - out fingers, N side (7)
+     - TopMetal1
+     - 4.3
+     - 19
+     - 0.8 each
+     - 0.002
+     - 1.2
+   * - vhv bus
+     - TopMetal1 and 2
+     - 10
+     - 104
+     - 2.6
+     - 0.023
+     - 3.5
+   * - vhv fingers (7)
+     - TopMetal1
+     - 4.3
+     - 59
+     - 3.9 each
+     - 0.012
+     - 1.2
+   * - vss bus
+     - TopMetal1 and 2
+     - 10
+     - 113
+     - 2.6
+     - 0.023
+     - 3.5
+   * - vss fingers (7)
+     - TopMetal1
+     - 4.3
+     - 16
+     - 1.0 each
+     - 0.003
+     - 1.2
+
+The P switch's paths are 0.040 Ω (out) and 0.035 Ω (vhv), the N switch's
+0.030 Ω (out) and 0.026 Ω (vss), all under 3% of Ron at tt (1.42 Ω P, 1.44 Ω
+N). The via stacks add about 0.065 Ω a net on the N side (13 units of 66
+via1, 200 each of via2 to via4 and 16 TopVia1, at the maximum via
+resistance) and 0.020 Ω on the P side, so the worst path, N to out, is
+0.095 Ω, 6.6% of Ron. The Metal2 straps carry 0.58 mA/um, a via1 0.05 mA
+and a TopVia1 0.17 mA.
