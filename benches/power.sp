@@ -1,16 +1,12 @@
 Dashu power bench: steady state into the transducer from a stated state
 *
-* The state of both transducer branches is stated at tstate, the P switch's
-* turn-on. A pre-run starts from the ideal class DE state, i(Lm) = 0 and
-* v(Cm) = vhv/2 - vhv/(pi Rm omega Cm), measures the phase-to-switch delay,
-* and samples the motional state at the turn-on of cycles 2 to 5. The run
-* then starts from the fixed point of those samples, settles two cycles and
-* writes four more for scripts/power_post.tcl, which fails the run if the
-* last two cycles' turn-on voltages differ by more than 0.3 point.
+* A five-cycle pre-run gives the phase-to-switch delay and the motional
+* fixed point. The run starts from it, settles three cycles and writes four
+* for scripts/power_post.tcl.
 
 .param tclk={1/3.928meg}
 .param tper={4*tclk}
-.param tstate=10.5n
+.param tstate=10.5n          ; mid-point of the transducer's state ramps
 .param pi=3.14159265
 .param dly=0
 

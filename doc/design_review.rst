@@ -149,7 +149,8 @@ corner the row names. Runs named here are listed in the README.
        four measured ones.
      - Runs bench-final and settle-final (below): within 0.04 point of
        efficiency and 0.03 point of vds_on at tt and ss_hot, and within
-       0.04 and 0.03 at ss_cold and ff_hot on the schematic bridge.
+       0.04 and 0.03 at ss_cold and ff_hot on the schematic bridge (run
+       r13-corners).
    * - R14
      - The power deck stopped at 1 ps with "timestep too small" for small
        changes of the circuit.
@@ -269,7 +270,7 @@ extracted bridge and the reworked reference.
 Before this change, six cycles from the ideal state read efficiency 1.04
 points low and vds_on 0.53 point high at tt. On the schematic bridge the
 same comparison gave differences of at most 0.04 point of efficiency and
-0.03 point of vds_on at ss_cold and ff_hot as well. At ss_hot the motional
+0.03 point of vds_on at ss_cold and ff_hot as well (run r13-corners). At ss_hot the motional
 state moves along a line in the pre-run, and the bench then uses the
 one-mode extrapolation (state_fit = 1 in its output).
 

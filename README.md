@@ -211,6 +211,7 @@ Every run named in this README and in doc/ was made on 22 December 2026.
 | crossings, crossings-final | `make crossings`, before and after the wake bench's hold and the reference rework |
 | demo-drawn | `make demo` |
 | merged-tt, fingers-tt | `signoff sim signoff/dashu_bridge.toml power --corner tt --samples 0`, on the merged extraction and on Magic's netlist of single fingers, before the reference rework |
+| r13-corners | the power bench and its 30-cycle variant (as `make settle`) at ss_cold and ff_hot, `--samples 0`, schematic bridge, before the reference rework |
 | r14 | the power bench in copies with one load value changed (Cm 275, 280, 290, 295 pF, Rm 30.5 and 33 Ω, C0 1.36 and 1.42 nF), `signoff sim` at tt and ss_hot, schematic bridge, before the reference rework |
 | r14-mismatch | `signoff sim signoff/dashu.toml power --corner ss_hot` with its 20 samples, schematic bridge, before the reference rework |
 | shunt-166 | a copy with `make shunt UNITS=166`, `signoff sim` of the power bench at tt and ss_hot with 20 samples each, before the reference rework |
