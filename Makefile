@@ -83,5 +83,12 @@ layout-png: layout
 	xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) layout/dashu_bridge_png.tcl
 	test -s doc/dashu_bridge_layout.png
 
+# Icarus copy of the kit's cell models, for the sequencer's benches and co-simulation
+.PHONY: cells
+cells: build/cells/sg13g2_cells.v
+
+build/cells/sg13g2_cells.v: scripts/cell_models.tcl
+	tclsh scripts/cell_models.tcl $@
+
 clean:
 	rm -rf build
