@@ -13,18 +13,18 @@ unit:
 	tclsh tests/measure.test
 
 # every configuration in signoff/, the drawn bridge first
-signoff: extracted
+signoff: extracted cosim
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/dashu_bridge.toml
 	signoff run $(CONFIG)
 
-sim: extracted
+sim: extracted cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # burst bench at tt, then a plot of the switch node, both gates and the
 # motional current
-demo: extracted
+demo: extracted cosim
 	signoff sim $(CONFIG) burst --corner tt
 	tclsh scripts/burst_plot.tcl build/signoff/dashu.sim.burst/spec/burst/tt/burst.dat doc/burst_tt.png
 
@@ -89,6 +89,17 @@ cells: build/cells/sg13g2_cells.v
 
 build/cells/sg13g2_cells.v: scripts/cell_models.tcl
 	tclsh scripts/cell_models.tcl $@
+
+# the sequencer compiled for co-simulation: one copy for the burst bench and
+# four for the wake bench's cases, since d_cosim runs one Icarus a process
+COSIM_SOURCES := benches/sequencer_cosim.sv ip/dashu_sequencer.sv build/cells/sg13g2_cells.v
+
+.PHONY: cosim
+cosim: build/cosim/sequencer_1.vvp build/cosim/sequencer_4.vvp
+
+build/cosim/sequencer_%.vvp: $(COSIM_SOURCES)
+	mkdir -p build/cosim
+	iverilog -g2012 -Psequencer_cosim.COPIES=$* -o $@ $(COSIM_SOURCES)
 
 clean:
 	rm -rf build

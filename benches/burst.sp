@@ -1,8 +1,9 @@
-Dashu burst bench: the whole circuit from enable, in the sequencer's order
+Dashu burst bench: the whole circuit from enable, with the sequencer co-simulated
 *
-* Everything starts at rest with the enable low and the park requested. The
-* run ends after about thirty carrier cycles; scripts/burst_post.tcl counts
-* the zero-voltage cycles among the last eight and times the first one.
+* Everything starts at rest with the enable low and the sequencer in its
+* reset state, which requests the park. The run ends after about thirty
+* carrier cycles of the first burst; scripts/burst_post.tcl counts the
+* zero-voltage cycles among the last eight and times the first one.
 
 .param ten=0.2u
 .param after=1
@@ -15,7 +16,7 @@ vsup_hv vhv 0 {vhv}
 vsup_dd vdd 0 {vdd}
 vsup_bench vdd_bench 0 {vdd}
 
-.include sequence.spice
+.include cosim.spice
 .include fixture.spice
 
 .options method=gear reltol=1e-4

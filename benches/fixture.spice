@@ -15,15 +15,4 @@ xcore bias_en phase_p phase_n out vdd vhv 0 dashu_core
 vload out load 0
 xload load 0 dashu_transducer vcm={vcm} vc3={vc3} im={im} i3={i3}
 
-.include transducer.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../ip/dashu_core.spice
-
-* leaf blocks; a sign-off configuration that lists a block supplies its own view and drops these copies
-.include ../ip/dashu_bridge.spice
-.include ../ip/dashu_driver_high.spice
-.include ../ip/dashu_driver_low.spice
-.include ../ip/dashu_level_shifter.spice
-.include ../ip/dashu_enable_shifter.spice
-.include ../ip/dashu_bias.spice
-.include ../ip/dashu_shunt_cap.spice
+.include blocks.spice
