@@ -90,5 +90,15 @@ cells: build/cells/sg13g2_cells.v
 build/cells/sg13g2_cells.v: scripts/cell_models.tcl
 	tclsh scripts/cell_models.tcl $@
 
+# the sequencer through the stock OpenROAD flow (build/flow), and a picture of
+# the routed block in doc/, outside CI
+.PHONY: flow flow-png
+flow:
+	tclsh flow/run.tcl
+
+flow-png: flow
+	QT_QPA_PLATFORM=offscreen openroad -no_init -exit flow/layout_png.tcl
+	test -s doc/dashu_sequencer_layout.png
+
 clean:
 	rm -rf build
