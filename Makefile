@@ -101,5 +101,15 @@ build/cosim/sequencer_%.vvp: $(COSIM_SOURCES)
 	mkdir -p build/cosim
 	iverilog -g2012 -Psequencer_cosim.COPIES=$* -o $@ $(COSIM_SOURCES)
 
+# the sequencer through the stock OpenROAD flow (build/flow), and a picture of
+# the routed block in doc/, outside CI
+.PHONY: flow flow-png
+flow:
+	tclsh flow/run.tcl
+
+flow-png: flow
+	QT_QPA_PLATFORM=offscreen openroad -no_init -exit flow/layout_png.tcl
+	test -s doc/dashu_sequencer_layout.png
+
 clean:
 	rm -rf build
