@@ -1,17 +1,22 @@
 # Power-down current, worst over the cases of the powerdown bench
+#
+# The macro's figure is the core's worst case plus the sequencer's worst idle
+# share. The two draw from their own supplies and the sequencer's outputs are
+# static in power-down, so the sum can only overstate the macro: in the cases
+# that lose vdd the sequencer has no supply at all.
 source [file join [file dirname [info script]] measure.tcl]
 
-set paths [measure::case_files $argv powerdown_*.dat]
+set paths [measure::case_files $argv {[ps][oe]*_*.dat}]
 
 # Idle current is the mean over the last four clock periods of each case,
 # from a transient, because an operating point can leave a latch metastable.
 # Whole periods matter: the synchroniser still switches with the clock.
 set window [expr {4.0 / 3.928e6}]
 
-set totals {}
-set sequencer {}
+set cores {}
+set shares {}
 set gates {}
-set worst_case {}
+set worst_core {}
 set worst_total -Inf
 foreach path $paths {
     set case [file rootname [file tail $path]]
@@ -24,27 +29,33 @@ foreach path $paths {
     }
     set high [measure::mean $times [measure::column $table ihv] $from $end]
     set low [measure::mean $times [measure::column $table ivdd] $from $end]
-    set logic [measure::mean $times [measure::column $table iseq] $from $end]
-    set total [expr {$high + $low + $logic}]
+    set total [expr {$high + $low}]
+    measure::report ${case}_core_ua [expr {1e6 * $total}]
+    measure::report ${case}_hv_ua [expr {1e6 * $high}]
+    measure::report ${case}_vdd_ua [expr {1e6 * $low}]
+    if {[string match sequencer_* $case]} {
+        set share [measure::mean $times [measure::column $table iseq] $from $end]
+        measure::report ${case}_sequencer_ua [expr {1e6 * $share}]
+        lappend shares $share
+    }
     set supply [measure::value_at $times [measure::column $table vhv] $end]
     set gp [measure::value_at $times [measure::column $table gp] $end]
     set gn [measure::value_at $times [measure::column $table gn] $end]
-    measure::report ${case}_idd_ua [expr {1e6 * $total}]
-    measure::report ${case}_hv_ua [expr {1e6 * $high}]
-    measure::report ${case}_vdd_ua [expr {1e6 * $low}]
-    measure::report ${case}_sequencer_ua [expr {1e6 * $logic}]
-    lappend totals $total
-    lappend sequencer $logic
+    lappend cores $total
     lappend gates [expr {$supply - $gp}] $gn
     if {$total > $worst_total} {
         set worst_total $total
-        set worst_case [list $high $low $logic]
+        set worst_core [list $high $low]
     }
 }
+if {[llength $shares] == 0} {
+    error "no sequencer case among the files"
+}
 
-measure::report idd_ua [expr {1e6 * [measure::worst $totals max]}]
-measure::report idd_hv_ua [expr {1e6 * [lindex $worst_case 0]}]
-measure::report idd_vdd_ua [expr {1e6 * [lindex $worst_case 1]}]
-measure::report idd_sequencer_ua [expr {1e6 * [lindex $worst_case 2]}]
-measure::report sequencer_ua [expr {1e6 * [measure::worst $sequencer max]}]
+set core [measure::worst $cores max]
+set share [measure::worst $shares max]
+measure::report idd_ua [expr {1e6 * ($core + $share)}]
+measure::report idd_hv_ua [expr {1e6 * [lindex $worst_core 0]}]
+measure::report idd_vdd_ua [expr {1e6 * [lindex $worst_core 1]}]
+measure::report sequencer_ua [expr {1e6 * $share}]
 measure::report gate_on_v [measure::worst $gates max]

@@ -227,47 +227,52 @@ proc wake_unsettled {name shape} {
 wake_unsettled wake_dead.dat dead
 wake_unsettled wake_ringing.dat ringing
 
-# Powerdown cases: case a 3 uA from vhv, 0.5 uA from vdd and 0.2 uA from the
-# sequencer, case b 1 uA, 4 uA and 0.1 uA, so the worst total is b's 5.1 uA
-# with the vdd part larger, while the worst sequencer share is a's.
-proc powerdown_case {name high low logic} {
+# Powerdown cases: case a 3 uA from vhv and 0.5 uA from vdd, case b 1 uA
+# and 4 uA, so the worst core case is b's 5 uA with the vdd part larger.
+proc powerdown_case {name high low} {
     global supply
     set rows {}
     for {set index 0} {$index <= 1500} {incr index} {
-        set t [expr {$index * 1e-9}]
-        lappend rows [list $t $high $low $logic $supply 0.0 $supply]
+        lappend rows [list [expr {$index * 1e-9}] $high $low $supply 0.0 $supply]
     }
-    write_table $name {time ihv ivdd iseq gp gn vhv} $rows
+    write_table $name {time ihv ivdd gp gn vhv} $rows
 }
-powerdown_case powerdown_a.dat 3e-6 0.5e-6 0.2e-6
-powerdown_case powerdown_b.dat 1e-6 4e-6 0.1e-6
+powerdown_case powerdown_a.dat 3e-6 0.5e-6
+powerdown_case powerdown_b.dat 1e-6 4e-6
 
-# A clocked sequencer: 10 uA for the first tenth of every clock period, so
-# 1 uA over whole periods. The run ends halfway through a pulse, where a
-# 500 ns window would read 0.76 uA.
-proc powerdown_clocked {name} {
+# Sequencer cases, with the core at 0.1 uA from each supply. The clocked one
+# draws 10 uA for the first tenth of every clock period, so 1 uA over whole
+# periods, and ends halfway through a pulse, where a 500 ns window would read
+# 0.76 uA. The static one draws 0.3 uA.
+proc sequencer_clocked {name} {
     global supply
     set clock [expr {1.0 / 3.928e6}]
     set rows {}
     for {set cycle 0} {$cycle <= 8} {incr cycle} {
         set start [expr {$cycle * $clock}]
         set stop [expr {$start + 0.1 * $clock}]
-        lappend rows [list $start 0 0 0 $supply 0.0 $supply]
-        lappend rows [list [expr {$start + 1e-15}] 0 0 10e-6 $supply 0.0 $supply]
+        lappend rows [list $start 1e-7 1e-7 0 $supply 0.0 $supply]
+        lappend rows [list [expr {$start + 1e-15}] 1e-7 1e-7 10e-6 $supply 0.0 $supply]
         if {$cycle == 8} {
-            lappend rows [list [expr {$start + 0.05 * $clock}] 0 0 10e-6 $supply 0.0 $supply]
+            lappend rows [list [expr {$start + 0.05 * $clock}] 1e-7 1e-7 10e-6 $supply 0.0 $supply]
             break
         }
-        lappend rows [list $stop 0 0 10e-6 $supply 0.0 $supply]
-        lappend rows [list [expr {$stop + 1e-15}] 0 0 0 $supply 0.0 $supply]
+        lappend rows [list $stop 1e-7 1e-7 10e-6 $supply 0.0 $supply]
+        lappend rows [list [expr {$stop + 1e-15}] 1e-7 1e-7 0 $supply 0.0 $supply]
     }
     write_table $name {time ihv ivdd iseq gp gn vhv} $rows
 }
-powerdown_clocked powerdown_clocked.dat
+sequencer_clocked sequencer_clocked.dat
 
-# The core's supplies alone, as the bench wrote them before the sequencer
 set rows {}
 for {set index 0} {$index <= 1500} {incr index} {
-    lappend rows [list [expr {$index * 1e-9}] 1e-6 1e-6 $supply 0.0 $supply]
+    lappend rows [list [expr {$index * 1e-9}] 1e-7 1e-7 3e-7 $supply 0.0 $supply]
 }
-write_table powerdown_core_only.dat {time ihv ivdd gp gn vhv} $rows
+write_table sequencer_static.dat {time ihv ivdd iseq gp gn vhv} $rows
+
+# A sequencer case written without its own supply's current
+set rows {}
+for {set index 0} {$index <= 1500} {incr index} {
+    lappend rows [list [expr {$index * 1e-9}] 1e-7 1e-7 $supply 0.0 $supply]
+}
+write_table sequencer_no_share.dat {time ihv ivdd gp gn vhv} $rows
