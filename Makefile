@@ -111,5 +111,14 @@ flow-png: flow
 	QT_QPA_PLATFORM=offscreen openroad -no_init -exit flow/layout_png.tcl
 	test -s doc/dashu_sequencer_layout.png
 
+# the sequencer's supply power in a continuous burst, outside CI, for the
+# efficiency's total (CORNER=)
+.PHONY: sequencer-power
+sequencer-power: sequencer
+	mkdir -p build/sequencer_power
+	sed -e '/^\[\[bench\]\]/,$$d' -e '/^\[\[cell\]\]/,/^$$/d' $(CONFIG) > build/sequencer_power/seqpower_$(CORNER).toml
+	printf '%s\n' '[[bench]]' 'name = "sequencer_power"' 'deck = "benches/sequencer_power.sp"' >> build/sequencer_power/seqpower_$(CORNER).toml
+	signoff sim build/sequencer_power/seqpower_$(CORNER).toml sequencer_power --corner $(CORNER)
+
 clean:
 	rm -rf build
