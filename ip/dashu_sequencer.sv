@@ -108,7 +108,7 @@ module dashu_sequencer (
     burst_next = section_next == BURST;
     phase_p_next = burst_next && quarter_next == QUARTER_P;
     phase_n_next = burst_next ? quarter_next == QUARTER_N
-                              : !(quarter_next == QUARTER_LAST && en_sync && on_cycles != '0);
+                              : !(quarter_next == QUARTER_LAST && last_cycle && en_sync && on_cycles != '0);
     if (!en_sync && quarter_next == QUARTER_LAST) phase_n_next = 1'b0;
   end
 
