@@ -1,0 +1,513 @@
+// Self-checking testbench of the sequencer against a reference of the quarter sequence
+
+`timescale 1ns / 1ps
+
+module dashu_sequencer_tb;
+
+  localparam real PERIOD = 1000.0 / 3.928;
+  localparam real HALF = PERIOD / 2.0;
+  localparam real SETTLE = 0.001;
+  localparam real TOLERANCE = 0.01;
+  localparam int PRINT_LIMIT = 40;
+  localparam real TIME_LIMIT = 200.0e6;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic en = 1'b0;
+  logic [11:0] on_cycles = 12'd0;
+  logic [11:0] off_cycles = 12'd0;
+  wire phase_p, phase_n, bias_en;
+
+  bit clock_run = 1'b0;
+  bit stop_high = 1'b0;
+  bit armed = 1'b0;
+  int cycle = 0;
+  int failures = 0;
+  string case_name = "power-up";
+
+  dashu_sequencer dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .en(en),
+      .on_cycles(on_cycles),
+      .off_cycles(off_cycles),
+      .phase_p(phase_p),
+      .phase_n(phase_n),
+      .bias_en(bias_en)
+  );
+
+  // clock, stopped low unless stop_high asks for the high level
+  always begin
+    wait (clock_run);
+    #(HALF) clk = 1'b1;
+    #(HALF);
+    if (stop_high) wait (clock_run);
+    clk = 1'b0;
+  end
+
+  always @(posedge clk) cycle++;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= PRINT_LIMIT)
+      $display("FAIL at %0.3f ns, cycle %0d, case %s: %s (phase_p %b, phase_n %b, bias_en %b, en %b, rst_n %b, clk %b)",
+               $realtime, cycle, case_name, what, phase_p, phase_n, bias_en, en, rst_n, clk);
+  endtask
+
+  // Reference sequence. Each clock edge moves one quarter. The state is
+  // where the sequence stands, written from its description: idle park, the
+  // wake-up park, a burst, the park between bursts, a held park for
+  // on_cycles of zero, and the dead quarter that follows a P quarter when en
+  // falls.
+  typedef enum {IDLE, WAKE, BURST, REST, HOLD, WALK} mode_t;
+
+  mode_t mode = IDLE;
+  int quarter = 0;
+  int carrier = 0;
+  bit sync_first = 1'b0;
+  bit sync_second = 1'b0;
+  bit reference_valid = 1'b1;
+
+  task automatic reference_reset;
+    mode = IDLE;
+    quarter = 0;
+    carrier = 0;
+    sync_first = 1'b0;
+    sync_second = 1'b0;
+  endtask
+
+  task automatic reference_step;
+    bit synced;
+    synced = sync_second;
+    sync_second = sync_first;
+    sync_first = en;
+
+    // en low: P walks through one dead quarter, all else goes straight to the park
+    if (!synced) begin
+      mode = (mode == BURST && quarter == 0) ? WALK : IDLE;
+      quarter = 0;
+      carrier = 0;
+      return;
+    end
+
+    case (mode)
+      // the reset state is the first quarter of the wake-up park
+      IDLE:
+      if (on_cycles == 0) mode = HOLD;
+      else begin
+        mode = WAKE;
+        quarter = 1;
+      end
+      HOLD: ;
+      WAKE:
+      if (quarter < 3) quarter++;
+      else begin
+        mode = BURST;
+        quarter = 0;
+        carrier = 0;
+      end
+      BURST:
+      if (quarter < 3) quarter++;
+      else begin
+        quarter = 0;
+        if (carrier + 1 < on_cycles) carrier++;
+        else begin
+          carrier = 0;
+          if (off_cycles != 0) mode = REST;
+        end
+      end
+      REST:
+      if (quarter < 3) quarter++;
+      else begin
+        quarter = 0;
+        if (carrier + 1 < off_cycles) carrier++;
+        else begin
+          carrier = 0;
+          mode = BURST;
+        end
+      end
+      WALK: begin
+        // en back within the walk has no stated sequence, so no case may do it
+        reference_valid = 1'b0;
+        fail("case outside the reference: en rose again during the walk to the park");
+      end
+    endcase
+  endtask
+
+  // {phase_p, phase_n} of the quarter the reference stands in
+  function automatic logic [1:0] expected_phases;
+    case (mode)
+      IDLE, HOLD: return 2'b01;
+      WAKE: return quarter == 3 ? 2'b00 : 2'b01;
+      BURST: return quarter == 0 ? 2'b10 : quarter == 2 ? 2'b01 : 2'b00;
+      REST: return quarter == 3 && carrier == off_cycles - 1 ? 2'b00 : 2'b01;
+      default: return 2'b00;
+    endcase
+  endfunction
+
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) reference_reset();
+    else reference_step();
+
+  // comparison on every clock, mid-quarter and after every phase change
+  real last_edge = -1.0e9;
+  real last_reset = -1.0e9;
+
+  always @(posedge clk) last_edge = $realtime;
+  always @(negedge rst_n) last_reset = $realtime;
+
+  task automatic compare(input string where);
+    logic [1:0] expected;
+    if (!armed || !reference_valid) return;
+    expected = expected_phases();
+    if ({phase_p, phase_n} !== expected)
+      fail($sformatf("%s: phases %b%b, reference %b%b (%s, quarter %0d, cycle %0d of the section)",
+                     where, phase_p, phase_n, expected[1], expected[0], mode.name(), quarter, carrier));
+    if (phase_p === 1'b1 && phase_n === 1'b1) fail("phase_p and phase_n high together");
+  endtask
+
+  task automatic compare_later(input string where);
+    #(SETTLE) compare(where);
+  endtask
+
+  always @(posedge clk) fork compare_later("after the clock edge"); join_none
+  always @(negedge clk) compare("mid-quarter");
+
+  task automatic check_change;
+    real changed;
+    changed = $realtime;
+    #(SETTLE);
+    if (changed - last_edge > SETTLE && changed - last_reset > SETTLE) fail("phase changed with no clock edge or reset");
+    compare("after a phase change");
+  endtask
+
+  always @(phase_p or phase_n) if (armed) fork check_change(); join_none
+
+  // dead quarter between N and P, both ways
+  real n_fall = -1.0e9;
+  real p_fall = -1.0e9;
+
+  always @(negedge phase_n) n_fall = $realtime;
+  always @(negedge phase_p) p_fall = $realtime;
+
+  task automatic check_p_rise;
+    real risen;
+    risen = $realtime;
+    #(SETTLE);
+    if (phase_n !== 1'b0 || risen - n_fall < PERIOD - TOLERANCE) fail("P quarter with no dead quarter after N");
+  endtask
+
+  // Reset is asynchronous and goes straight to the park, so an N edge under
+  // a low rst_n is not held to the dead quarter.
+  task automatic check_n_rise;
+    real risen;
+    risen = $realtime;
+    #(SETTLE);
+    if (rst_n !== 1'b0 && risen - p_fall < PERIOD - TOLERANCE) fail("N with no dead quarter after a P quarter");
+  endtask
+
+  always @(posedge phase_p) if (armed) fork check_p_rise(); join_none
+  always @(posedge phase_n) if (armed) fork check_n_rise(); join_none
+
+  // bias_en follows en at once, with or without a clock
+  task automatic check_bias;
+    #(SETTLE);
+    if (armed && bias_en !== en) fail("bias_en differs from en");
+  endtask
+
+  always @(en or bias_en) fork check_bias(); join_none
+  always @(clk) if (armed && bias_en !== en) fail("bias_en differs from en at a clock edge");
+
+  // The gate is closed from the low phase that follows a clock edge leaving
+  // the sequencer in its reset state with the synchroniser low.
+  bit gate_closed = 1'b0;
+  int gated_edges = 0;
+
+  always @(negedge clk) gate_closed = rst_n === 1'b0 || (mode == IDLE && !sync_second);
+
+  always @(posedge dut.gclk)
+    if (armed && gate_closed) begin
+      gated_edges++;
+      fail("gated clock toggled in the reset state with en low");
+    end
+
+  // first P quarter at most 6 clocks after en rises
+  real wake_start = 0.0;
+  bit wake_pending = 1'b0;
+  real wake_worst = 0.0;
+
+  always @(posedge en)
+    if (armed && clock_run && rst_n === 1'b1 && mode == IDLE && !sync_first && on_cycles != 0) begin
+      wake_start = $realtime;
+      wake_pending = 1'b1;
+    end
+
+  always @(negedge en or negedge rst_n) wake_pending = 1'b0;
+
+  always @(posedge phase_p)
+    if (wake_pending) begin
+      wake_pending = 1'b0;
+      if ($realtime - wake_start > wake_worst) wake_worst = $realtime - wake_start;
+      if ($realtime - wake_start > 6.0 * PERIOD + TOLERANCE)
+        fail($sformatf("first P quarter %0.3f clocks after en", ($realtime - wake_start) / PERIOD));
+    end
+
+  always @(posedge clk)
+    if (wake_pending && $realtime - wake_start > 6.0 * PERIOD + TOLERANCE) begin
+      wake_pending = 1'b0;
+      fail("no P quarter within 6 clocks of en");
+    end
+
+  // burst starts, a P quarter more than one carrier cycle after the last
+  real burst_start = -1.0e9;
+  real burst_period = 0.0;
+  int burst_start_cycle = 0;
+  int burst_cycles = 0;
+  real last_p = -1.0e9;
+  int pulses = 0;
+  int burst_pulses = 0;
+
+  always @(posedge phase_p) begin
+    if ($realtime - last_p > 4.0 * PERIOD + SETTLE) begin
+      if (burst_start > 0.0) begin
+        burst_period = $realtime - burst_start;
+        burst_cycles = cycle - burst_start_cycle;
+      end
+      burst_pulses = pulses;
+      burst_start = $realtime;
+      burst_start_cycle = cycle;
+      pulses = 0;
+    end
+    pulses++;
+    last_p = $realtime;
+  end
+
+  // stimulus helpers
+  task automatic clocks(input int count);
+    repeat (count) @(posedge clk);
+    #(PERIOD / 4.0);
+  endtask
+
+  // waits into the middle of the first quarter of the high half of a clock
+  // that the reference calls (want_mode, want_carrier, want_quarter)
+  task automatic reach(input mode_t want_mode, input int want_carrier, input int want_quarter);
+    int count;
+    count = 0;
+    do begin
+      @(posedge clk);
+      #(SETTLE);
+      count++;
+      if (count > 40000) begin
+        fail($sformatf("never reached %s cycle %0d quarter %0d", want_mode.name(), want_carrier, want_quarter));
+        return;
+      end
+    end while (!(mode == want_mode && carrier == want_carrier && quarter == want_quarter));
+    #(PERIOD / 4.0);
+  endtask
+
+  task automatic configure(input int on_count, input int off_count, input string name);
+    case_name = name;
+    on_cycles = on_count[11:0];
+    off_cycles = off_count[11:0];
+  endtask
+
+  task automatic wake_after_edge;
+    @(posedge clk);
+    #1.0 en = 1'b1;
+  endtask
+
+  task automatic wake_before_edge;
+    @(posedge clk);
+    #(PERIOD - 1.0) en = 1'b1;
+  endtask
+
+  // en low, then the reference and the sequencer back in the reset state
+  task automatic power_down;
+    en = 1'b0;
+    clocks(3);
+    idle(8);
+  endtask
+
+  task automatic idle(input int count);
+    int waited;
+    waited = 0;
+    while (!(mode == IDLE && !sync_second) && waited < 8) begin
+      clocks(1);
+      waited++;
+    end
+    if (!(mode == IDLE && !sync_second)) fail("reference did not reach the reset state");
+    clocks(count);
+    if ({phase_p, phase_n} !== 2'b01) fail("not in the park when idle");
+  endtask
+
+  task automatic burst_counts(input int on_count, input int off_count);
+    configure(on_count, off_count, $sformatf("burst %0d on %0d off", on_count, off_count));
+    wake_after_edge();
+    clocks(5 + 4 * (2 * (on_count + off_count) + 1));
+    power_down();
+  endtask
+
+  task automatic stop_clock(input bit high);
+    stop_high = high;
+    clock_run = 1'b0;
+  endtask
+
+  task automatic start_clock;
+    clock_run = 1'b1;
+    stop_high = 1'b0;
+  endtask
+
+  // cases
+  int counts[3] = '{1, 2, 4095};
+  logic [1:0] frozen;
+
+  initial begin
+    clock_run = 1'b1;
+    #10.0 rst_n = 1'b0;
+    #5.0 armed = 1'b1;
+    #100.0 rst_n = 1'b1;
+    clocks(6);
+    if (gated_edges != 0) fail("gated clock ran after power-up");
+
+    configure(2, 3, "wake from reset, en after an edge");
+    wake_after_edge();
+    reach(REST, 1, 0);
+    reach(BURST, 1, 0);
+    reach(REST, 0, 1);
+    power_down();
+
+    configure(2, 3, "wake after a power-down, en before an edge");
+    wake_before_edge();
+    reach(REST, 2, 2);
+    reach(BURST, 0, 1);
+    power_down();
+
+    foreach (counts[on_index])
+      foreach (counts[off_index]) burst_counts(counts[on_index], counts[off_index]);
+
+    foreach (counts[on_index]) begin
+      configure(counts[on_index], 0, $sformatf("continuous wave, %0d on", counts[on_index]));
+      wake_after_edge();
+      clocks(5 + 4 * (2 * counts[on_index] + 3));
+      if (mode != BURST) fail("continuous wave left the burst");
+      power_down();
+    end
+
+    configure(0, 3, "on_cycles of zero");
+    wake_after_edge();
+    clocks(40);
+    if (mode != HOLD || {phase_p, phase_n} !== 2'b01) fail("on_cycles of zero did not hold the park");
+    power_down();
+
+    // 1 kHz at 20% duty: 196 cycles on and 786 off, 982 cycles a period
+    configure(196, 786, "1 kHz train at 20% duty");
+    wake_after_edge();
+    reach(BURST, 0, 0);
+    reach(BURST, 0, 1);
+    reach(BURST, 0, 0);
+    reach(BURST, 0, 1);
+    reach(BURST, 0, 0);
+    reach(BURST, 0, 1);
+    if (burst_pulses != 196) fail($sformatf("%0d P quarters in a burst of the train", burst_pulses));
+    if (burst_cycles != 982 * 4) fail($sformatf("train period of %0d clocks", burst_cycles));
+    $display("1 kHz train: %0d P quarters a burst, bursts every %0.3f us", burst_pulses, burst_period / 1000.0);
+    power_down();
+
+    for (int fall = 0; fall < 4; fall++) begin
+      configure(4, 2, $sformatf("en dropped in burst quarter %0d", fall));
+      wake_after_edge();
+      reach(BURST, 1, fall);
+      en = 1'b0;
+      idle(6);
+    end
+
+    configure(3, 3, "en dropped in the park");
+    wake_after_edge();
+    reach(REST, 1, 1);
+    en = 1'b0;
+    idle(6);
+
+    configure(3, 3, "en dropped in the last quarter of the park");
+    wake_after_edge();
+    reach(REST, 2, 3);
+    en = 1'b0;
+    idle(6);
+
+    configure(3, 3, "en dropped in the wake-up park");
+    wake_after_edge();
+    reach(WAKE, 0, 2);
+    en = 1'b0;
+    idle(6);
+
+    for (int pulse = 0; pulse < 4; pulse++) begin
+      configure(3, 2, $sformatf("rst_n pulsed in burst quarter %0d", pulse));
+      wake_after_edge();
+      reach(BURST, 1, pulse);
+      rst_n = 1'b0;
+      #20.0 rst_n = 1'b1;
+      reach(BURST, 1, 2);
+      power_down();
+    end
+
+    configure(3, 2, "rst_n pulsed in the park");
+    wake_after_edge();
+    reach(REST, 1, 1);
+    rst_n = 1'b0;
+    #20.0 rst_n = 1'b1;
+    reach(BURST, 0, 2);
+    power_down();
+
+    configure(3, 2, "rst_n held through clocks");
+    wake_after_edge();
+    reach(BURST, 2, 0);
+    rst_n = 1'b0;
+    clocks(6);
+    rst_n = 1'b1;
+    reach(BURST, 0, 2);
+    power_down();
+
+    for (int stop = 0; stop < 5; stop++) begin
+      configure(3, 2, $sformatf("clock stopped %s in burst quarter %0d, then en low",
+                                stop == 4 ? "high" : "low", stop % 4));
+      wake_after_edge();
+      reach(BURST, 1, stop % 4);
+      stop_clock(stop == 4);
+      #(PERIOD);
+      frozen = {phase_p, phase_n};
+      en = 1'b0;
+      #3000.0;
+      if ({phase_p, phase_n} !== frozen) fail("phases moved with the clock stopped");
+      start_clock();
+      idle(6);
+    end
+
+    configure(3, 2, "clock stopped while idle");
+    stop_clock(1'b0);
+    #(PERIOD);
+    en = 1'b1;
+    #1000.0 en = 1'b0;
+    #1000.0 en = 1'b1;
+    #500.0 en = 1'b0;
+    #1000.0;
+    if ({phase_p, phase_n} !== 2'b01) fail("left the park with the clock stopped");
+    start_clock();
+    idle(10);
+
+    configure(2, 1, "wake after the stopped clock");
+    wake_before_edge();
+    reach(BURST, 0, 0);
+    reach(REST, 0, 2);
+    power_down();
+
+    $display("wake-up: first P quarter at most %0.3f clocks after en", wake_worst / PERIOD);
+    $display("logic.failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #(TIME_LIMIT);
+    $display("dashu_sequencer_tb: time limit reached in case %s", case_name);
+    $finish;
+  end
+
+endmodule
