@@ -90,5 +90,36 @@ cells: build/cells/sg13g2_cells.v
 build/cells/sg13g2_cells.v: scripts/cell_models.tcl
 	tclsh scripts/cell_models.tcl $@
 
+# sequencer: gate-level netlist on the kit's cells (scripts/synth_sequencer.tcl
+# writes its log and cell count beside it), its transistor netlist, and the
+# Icarus benches
+SEQUENCER := build/sequencer/dashu_sequencer
+SEQUENCER_SPICE ?= $(SEQUENCER).spice
+
+.PHONY: sequencer logic sequencer-tran
+sequencer: $(SEQUENCER).v $(SEQUENCER).spice
+
+$(SEQUENCER).v: ip/dashu_sequencer.sv scripts/synth_sequencer.tcl
+	mkdir -p build/sequencer
+	yosys -q -l build/sequencer/synth.log -c scripts/synth_sequencer.tcl
+
+$(SEQUENCER).spice: $(SEQUENCER).v scripts/sequencer_spice.tcl
+	tclsh scripts/sequencer_spice.tcl $< $@
+
+logic:
+	tclsh scripts/logic_bench.tcl
+
+# one transient of the transistor netlist at tt, outside CI. The deck is
+# copied with the netlist's path made absolute, so SEQUENCER_SPICE can name
+# another build of it.
+sequencer-tran: sequencer
+	mkdir -p build/sequencer-tran
+	sed -e 's|^.include ../../build/sequencer/dashu_sequencer.spice$$|.include $(abspath $(SEQUENCER_SPICE))|' \
+	  benches/logic/sequencer_tran.sp > build/sequencer-tran/sequencer_tran.sp
+	grep -q '^.include $(abspath $(SEQUENCER_SPICE))$$' build/sequencer-tran/sequencer_tran.sp
+	sed -e '/^\[\[bench\]\]/,$$d' $(CONFIG) > build/sequencer-tran/tran.toml
+	printf '%s\n' '[[bench]]' 'name = "sequencer_tran"' 'deck = "build/sequencer-tran/sequencer_tran.sp"' >> build/sequencer-tran/tran.toml
+	signoff sim build/sequencer-tran/tran.toml sequencer_tran --corner tt --samples 0
+
 clean:
 	rm -rf build

@@ -268,7 +268,7 @@ module dashu_sequencer_tb;
   int burst_pulses = 0;
 
   always @(posedge phase_p) begin
-    if ($realtime - last_p > 4.0 * PERIOD + SETTLE) begin
+    if ($realtime - last_p > 4.0 * PERIOD + TOLERANCE) begin
       if (burst_start > 0.0) begin
         burst_period = $realtime - burst_start;
         burst_cycles = cycle - burst_start_cycle;
@@ -288,8 +288,8 @@ module dashu_sequencer_tb;
     #(PERIOD / 4.0);
   endtask
 
-  // waits into the middle of the first quarter of the high half of a clock
-  // that the reference calls (want_mode, want_carrier, want_quarter)
+  // waits for the edge that takes the reference to the given quarter, then a
+  // quarter of a period more, so that the next change lands inside it
   task automatic reach(input mode_t want_mode, input int want_carrier, input int want_quarter);
     int count;
     count = 0;
