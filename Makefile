@@ -11,6 +11,7 @@ test: unit signoff
 
 unit:
 	tclsh tests/measure.test
+	tclsh tests/model.test
 
 # every configuration in signoff/, the drawn bridge first
 signoff: extracted
@@ -89,6 +90,12 @@ cells: build/cells/sg13g2_cells.v
 
 build/cells/sg13g2_cells.v: scripts/cell_models.tcl
 	tclsh scripts/cell_models.tcl $@
+
+# the model bench at tt, then a plot of its 1 kHz train, outside CI
+.PHONY: model-plot
+model-plot: extracted
+	signoff sim $(CONFIG) model --corner tt
+	tclsh scripts/model_plot.tcl build/signoff/dashu.sim.model/spec/model/tt/model doc/model_train_tt.png
 
 clean:
 	rm -rf build
