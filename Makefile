@@ -11,6 +11,7 @@ test: unit signoff
 
 unit:
 	tclsh tests/measure.test
+	tclsh tests/model.test
 
 # every configuration in signoff/, the drawn bridge first
 signoff: extracted cosim sequencer
@@ -150,6 +151,12 @@ sequencer-tran: sequencer
 	sed -e '/^\[\[bench\]\]/,$$d' $(CONFIG) > build/sequencer-tran/tran.toml
 	printf '%s\n' '[[bench]]' 'name = "sequencer_tran"' 'deck = "build/sequencer-tran/sequencer_tran.sp"' >> build/sequencer-tran/tran.toml
 	signoff sim build/sequencer-tran/tran.toml sequencer_tran --corner tt --samples 0
+
+# the model bench at tt, then a plot of its 1 kHz train, outside CI
+.PHONY: model-plot
+model-plot: extracted
+	signoff sim $(CONFIG) model --corner tt
+	tclsh scripts/model_plot.tcl build/signoff/dashu.sim.model/spec/model/tt/model doc/model_train_tt.png
 
 clean:
 	rm -rf build
