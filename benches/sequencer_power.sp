@@ -35,10 +35,9 @@ xload_en load_en bias_en vdd_bench 0 sg13g2_buf_1
 set num_threads=1
 save phase_p phase_n i(vsup_seq)
 tran 0.1n 3.2u 0 0.5n
-let pseq = -v(vdd_seq)*i(vsup_seq)
 meas tran first_p when v(phase_p)=0.5*v(vdd_seq) rise=1
-meas tran pseq_w avg pseq from=1.093u to=3.130u
-let sequencer_uw = pseq_w*1e6
+meas tran iseq avg i(vsup_seq) from=1.093u to=3.130u
+let sequencer_uw = -iseq*v(vdd_seq)[0]*1e6
 echo "first_p_us = $&first_p"
 print sequencer_uw
 .endc

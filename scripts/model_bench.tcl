@@ -3,6 +3,7 @@
 # Run by signoff as a command bench (tclsh scripts/model_bench.tcl) from the
 # project's root, once per corner.
 source [file join [file dirname [info script]] model_measure.tcl]
+source [file join [file dirname [info script]] bench_deck.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VHV SIGNOFF_VDD PDK_ROOT} {
@@ -16,18 +17,8 @@ set vdd [expr {double($env(SIGNOFF_VDD))}]
 set period [expr {4.0 / 3.928e6}]
 set started [clock milliseconds]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} read_text {} bench_deck::read_text
+interp alias {} write_text {} bench_deck::write_text
 
 proc elapsed {since} {
     format %.1f [expr {([clock milliseconds] - $since) / 1000.0}]
@@ -39,41 +30,17 @@ proc report {name value} {
 
 # Simulation folders
 #
-# Each deck runs in its own folder with a .spiceinit that loads the kit's
-# compact models, after the corner's header and the signoff netlist.
-set osdi [lsort [glob -nocomplain -directory [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi] *.osdi]]
-if {[llength $osdi] == 0} {
-    error "no compact models under $env(PDK_ROOT)"
-}
-set spiceinit "set ng_nomodcheck\nset num_threads=1\n"
-foreach path $osdi {
-    append spiceinit "osdi $path\n"
-}
-
-proc run_deck {name text} {
-    global work spiceinit env
-    set folder [file join $work $name]
-    file mkdir $folder
-    write_text [file join $folder .spiceinit] $spiceinit
-    set lines [split [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $text] \n]
-    set deck [join [concat [lrange $lines 0 0] \
-        [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] [lrange $lines 1 end]] \n]
-    write_text [file join $folder run.sp] $deck
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b run.sp >& $log} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $name ($message), see $log"
-    }
-    return $log
+# Each deck runs in its own folder, after the corner's header and the signoff
+# netlist (scripts/bench_deck.tcl).
+proc run_deck {name path} {
+    set folder [bench_deck::run $path $name]
+    return [file join $folder run.log]
 }
 
 proc characterise {name figures} {
     global root
     set since [clock milliseconds]
-    set log [run_deck $name [read_text [file join $root benches model $name.sp]]]
+    set log [run_deck $name [file join $root benches model $name.sp]]
     set result [model::read_figures $log $figures]
     puts "deck $name: [elapsed $since] s"
     return $result
@@ -206,30 +173,10 @@ if {[llength $bursts] != $periods} {
 
 # The transistors
 #
-# The power bench as it stands, with its fixture inlined and without the leaf
-# blocks that the signoff netlist already holds.
+# The power bench as it stands, with the leaf blocks that the signoff
+# netlist holds taken from it.
 set since [clock milliseconds]
-set netlist [read_text $env(SIGNOFF_NETLIST)]
-set supplied [lmap {match name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $netlist] {set name}]
-set fixture {}
-foreach line [split [read_text [file join $root benches fixture.spice]] \n] {
-    if {[regexp {^\.include\s+\.\./ip/(\w+)\.spice\s*$} $line -> block]} {
-        if {$block in $supplied} {
-            continue
-        }
-        set line ".include [file join $root ip $block.spice]"
-    } elseif {[regexp {^\.include\s+(\w+\.spice)\s*$} $line -> file]} {
-        set line ".include [file join $root benches $file]"
-    }
-    lappend fixture $line
-}
-set power [split [read_text [file join $root benches power.sp]] \n]
-set at [lsearch -all -exact $power ".include fixture.spice"]
-if {[llength $at] != 1} {
-    error "benches/power.sp must include fixture.spice exactly once"
-}
-set power [join [lreplace $power $at $at {*}$fixture] \n]
-run_deck power $power
+run_deck power [file join $root benches power.sp]
 set transistors [power_figures [file join $work power power.dat] [file join $work power post.log]]
 puts "transistor power run: [elapsed $since] s"
 
