@@ -53,7 +53,7 @@ CROSSINGS_RUN ?= crossings
 CROSSINGS_JOBS ?= 2
 
 .PHONY: crossings
-crossings:
+crossings: cosim
 	mkdir -p build
 	signoff run $(CROSSINGS) -j $(CROSSINGS_JOBS) > build/crossings.log 2>&1; echo $$? > build/crossings.status
 	tail -n 40 build/crossings.log
@@ -157,6 +157,26 @@ sequencer-tran: sequencer
 model-plot: extracted
 	signoff sim $(CONFIG) model --corner tt
 	tclsh scripts/model_plot.tcl build/signoff/dashu.sim.model/spec/model/tt/model doc/model_train_tt.png
+
+# the datasheet from the sign-off run in build/signoff (make test first), with
+# the power bench run again with the bridge as schematic at each corner, and
+# its plots; outside CI. DATASHEET_RUN names the sign-off run.
+DATASHEET_RUN ?= signoff
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: datasheet datasheet-schematic
+datasheet-schematic: extracted
+	mkdir -p build/datasheet
+	for corner in $(DATASHEET_CORNERS); do \
+	  cp $(CONFIG) build/datasheet/datasheet_$$corner.toml && \
+	  signoff sim build/datasheet/datasheet_$$corner.toml power --corner $$corner --schematic --samples 0 || exit 1; \
+	done
+
+datasheet:
+	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) doc/datasheet_template.rst doc/datasheet.rst
+	tclsh scripts/datasheet_plots.tcl build/signoff/dashu/spec/power/tt/power.dat \
+	  build/signoff/dashu/spec/wake/tt/wake_low_after.dat doc/steady_tt.png doc/wake_tt.png
+	tclsh scripts/model_plot.tcl build/signoff/dashu/spec/model/tt/model doc/model_train_tt.png
 
 clean:
 	rm -rf build

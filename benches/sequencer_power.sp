@@ -33,12 +33,13 @@ xload_en load_en bias_en vdd_bench 0 sg13g2_buf_1
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save phase_p phase_n i(vsup_seq)
+save phase_p phase_n vdd_seq i(vsup_seq)
 tran 0.1n 3.2u 0 0.5n
 meas tran first_p when v(phase_p)=0.5*v(vdd_seq) rise=1
 meas tran iseq avg i(vsup_seq) from=1.093u to=3.130u
 let sequencer_uw = -iseq*v(vdd_seq)[0]*1e6
-echo "first_p_us = $&first_p"
+let first_p_us = first_p*1e6
+print first_p_us
 print sequencer_uw
 .endc
 .end

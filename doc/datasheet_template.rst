@@ -1,0 +1,211 @@
+Dashu datasheet
+===============
+
+Dashu is an inductorless class DE half-bridge on IHP SG13G2 that drives a
+piezoelectric therapy transducer directly, for a wearable pulsed-ultrasound
+chip. A PMOS and an NMOS switch on the 3.3 V supply drive the switch node
+``out`` at 0.982 MHz, a quarter of the 3.928 MHz clock. With the on-chip
+shunt array the node swings to each rail during the dead quarters, so both
+switches turn on at close to zero volts and no inductor is needed. A
+SystemVerilog sequencer on the 1.2 V supply makes the two phases, gates the
+bursts and orders the wake-up, and a current reference, level shifters and
+tapered gate drivers move its signals to the 3.3 V side.
+
+The macro is the sequencer (kit standard cells, placed and routed by the
+stock OpenROAD flow) and the analog core (hand-written transistor netlists,
+with the output stage drawn in Magic). The transducer is not part of it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 60
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - ``clk``
+     - input
+     - vdd
+     - 3.928 MHz clock, four clocks a carrier cycle
+   * - ``rst_n``
+     - input
+     - vdd
+     - Asynchronous reset, low active. Requests the park (N switch on)
+   * - ``en``
+     - input
+     - vdd
+     - High wakes the reference and starts the sequence. Low is power-down and
+       needs no clock
+   * - ``on_cycles[11:0]``
+     - input
+     - vdd
+     - Carrier cycles in a burst. Zero holds the park
+   * - ``off_cycles[11:0]``
+     - input
+     - vdd
+     - Carrier cycles of park between bursts. Zero is continuous wave
+   * - ``out``
+     - output
+     - vhv
+     - Switch node, to the transducer
+   * - ``vhv``
+     - supply
+     - 
+     - Output-stage supply
+   * - ``vdd``
+     - supply
+     - 
+     - Control supply, sequencer and shifter inputs
+   * - ``vss``
+     - ground
+     - 
+     - Common ground
+
+``on_cycles`` and ``off_cycles`` are static settings. Change them only with
+``en`` low. A 1 kHz train at 20% duty is ``on_cycles`` = 196 and
+``off_cycles`` = 786.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vhv
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - Clock frequency
+     - 
+     - 3.928
+     - 
+     - MHz
+
+The load is the transducer's Van Dyke model: static capacitance 1.388 nF,
+motional branch 31.88 ohm, 100 uH and 286 pF, and a third-harmonic branch
+with 95.64 ohm, 100 uH and 31.78 pF. The shunt array is sized for exactly
+this load. The tuning rests on the motional capacitance: in simulation a
+motional capacitance 2% low raised the turn-on voltage to 9.3% of vhv and 4%
+low to 21.6%, so the transducer's tolerance must be held to about 2% until a
+duty-ratio trim exists.
+
+Corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, 0 C), ss_hot
+(1.08 V, 3.0 V, 85 C) and ff_hot (1.32 V, 3.6 V, 85 C), with the kit's
+worst-case passives at ss and best-case at ff.
+
+Operation
+---------
+
+In a burst the quarters run P on, dead, N on, dead. Between bursts the
+sequencer parks the bridge low with N held on, so the motional current rings
+down through the NMOS, and a dead quarter always lies between the park and a
+P quarter. ``en`` low drops the reference and holds both switches off at
+once, through gates only. The sequencer then returns to its reset state and
+gates its own clock, so only its two-flop synchroniser sees ``clk``. Hosts
+should drop ``en`` between bursts, because in the middle of a burst the
+motional current rings down through the body diodes for a few microseconds.
+
+On wake-up the reference starts while the synchroniser brings ``en`` into the
+clock domain. The N switch turns on as soon as the reference allows, and the
+first P quarter follows one dead quarter later, five clocks after the first
+clock edge that samples ``en``.
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from run @run@ (the sign-off of the whole circuit at
+the four corners) unless its view says otherwise. The views are:
+extracted (every analog block as transistors, the output stage as its
+capacitance-only extraction, the sequencer co-simulated in Icarus),
+schematic (the same power bench with the output stage as its schematic, run
+by ``make datasheet-schematic``), bridge (the drawn cell's own sign-off) and
+model (the real-number model, parameterised at the same corner from block
+simulations of the same netlists). Min and max are taken over the corners,
+each at its own vhv unless the parameter names 3.0 V, and typ is tt.
+
+@electrical@
+
+The sequencer's supply power in a continuous burst was simulated on its
+transistor-level netlist outside the sign-off (``make sequencer-power``):
+3.02 uW at tt and 2.30 uW at ss_hot (runs seqpower-tt and seqpower-ss_hot).
+The power bench leaves it out of its total, which moves efficiency by
+0.017 point at tt and 0.015 point at ss_hot.
+
+Wake-up and power-down
+----------------------
+
+@wake@
+
+The power-down current adds the core's worst case to the sequencer's worst
+idle share. The sequencer's share exceeds the plan's 0.5 uA at ff_hot,
+where its 21 flops alone leak about 0.42 uA; the specification's limit of
+10 uA holds with a wide margin.
+
+Burst train (model)
+-------------------
+
+The real-number model runs a 1 kHz train at 20% duty, three bursts from
+rest, at each corner. Powers are averaged over whole train periods.
+
+@train@
+
+Device voltages
+---------------
+
+At vhv 3.6 V every on HV gate sees 3.6 V, above the 3.3 V line of the kit's
+process specification for thick-oxide devices (L at least 0.6 um NMOS and
+0.5 um PMOS, which the switches meet). The kit characterises its own I/O
+cells, built on the same devices, up to 3.6 V, so we take 3.3 V plus 10% as
+the operating range.
+
+@voltages@
+
+Sequencer
+---------
+
+@logic@
+
+Plots
+-----
+
+.. image:: steady_tt.png
+
+The power bench at tt with the extracted bridge: the switch node reaches
+each rail before its switch turns on.
+
+.. image:: wake_tt.png
+
+Wake-up at tt from ``out`` idling low: the park, one dead quarter, then the
+first P quarter.
+
+.. image:: model_train_tt.png
+
+The model's 1 kHz train at tt.
+
+.. image:: dashu_bridge_layout.png
+
+The drawn output stage, dashu_bridge.
+
+.. image:: dashu_sequencer_layout.png
+
+The sequencer after the stock flow.
