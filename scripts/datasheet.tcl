@@ -75,10 +75,12 @@ foreach corner $corners {
 # bench that no corner bears on.
 proc values {view bench figure condition} {
     global figures corners
-    if {![dict exists $figures $view $bench]} {
+    # the model bench runs in the whole circuit's sign-off
+    set source [expr {$view eq "model" ? "extracted" : $view}]
+    if {![dict exists $figures $source $bench]} {
         error "no $bench runs in the $view view"
     }
-    set runs [dict get $figures $view $bench]
+    set runs [dict get $figures $source $bench]
     set result [dict create]
     if {$condition eq "none"} {
         foreach where [dict keys $runs] {
@@ -143,6 +145,7 @@ set widths "30 10 8 8 8 7 12 17"
 set electrical [list \
     [row "Efficiency, vhv 3.0 V" extracted power efficiency_pct vhv_3.0 % "at least 70"] \
     [row "Efficiency, vhv 3.0 V, drawn cell's configuration" bridge power efficiency_pct vhv_3.0 % "at least 70"] \
+    [row "Efficiency, vhv 3.0 V" schematic power efficiency_pct vhv_3.0 % "at least 70"] \
     [row "Fundamental power in Rm, vhv 3.0 V" extracted power pout_mw vhv_3.0 mW "at least 11"] \
     [row "Efficiency" extracted power efficiency_pct "" % ""] \
     [row "Efficiency" schematic power efficiency_pct "" % ""] \
