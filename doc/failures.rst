@@ -265,3 +265,74 @@ perimeters, as LVS merges them. At tt and vhv 3.0 V the merged netlist gives
 efficiency 95.54% and vds_on 3.283% against 95.57% and 3.273% finger by
 finger (runs merged-tt and fingers-tt, 22 December 2026), in 42 s instead of
 6 min.
+
+Sequencer: a dead quarter in every park cycle
+---------------------------------------------
+
+The first sequencer released ``phase_n`` in the last quarter of every park
+cycle, not only of the park's last one, so N dropped once a carrier cycle
+between bursts. The logic bench caught it on its first run (78,451 failures,
+all this dead quarter; with ``on_cycles`` 2 and ``off_cycles`` 3, ``phase_n``
+fell 16, 20 and 24 clocks after the first sampling edge instead of only at
+24). The condition now takes the park's last cycle alone.
+
+Sequencer: the kit's cell models in Icarus
+------------------------------------------
+
+Icarus stops on the kit's specify blocks (``ifnone`` on edge-sensitive
+paths), and without them the cells read undriven ``delayed_*`` nets, so the
+clock gate never passed a clock. ``make cells`` writes a copy with the
+specify blocks dropped and the pins read directly.
+
+Sequencer: cells lost in synthesis and in the flow
+--------------------------------------------------
+
+Yosys removed the clock gate of the planted-fault copy as unused, so the
+synthesis script marks both instantiated kit cells keep and checks that they
+survive. In the stock flow, timing-driven placement removed ``bias_buffer``
+as redundant, so it is marked dont_touch before floorplan. Marking the clock
+gate dont_touch as well stopped clock-tree synthesis (ODB-0370), so only the
+buffer is marked. With ``en`` given only a maximum delay, the flow warned
+that the synchroniser's first stage was unconstrained; ``en`` now has a zero
+input delay on ``clk`` and no hold check.
+
+Co-simulation: one Icarus a process
+-----------------------------------
+
+The wake bench ran its four cases with ``reset`` between them. After the
+first case, d_cosim reloaded Icarus with no ports ("mismatched XSPICE/
+co-simulator input counts: 3/0") and the next transient hung, and a second
+d_cosim instance in one circuit gave no output. The wake bench now runs its
+four cases as four copies of the circuit in one transient, behind one
+d_cosim instance with four sequencers (``sequencer_cosim`` with ``COPIES``
+set to 4). It takes about a minute at tt.
+
+Powerdown bench: the sequencer's transistors are slow
+-----------------------------------------------------
+
+With the synthesised sequencer on the kit's transistor-level cells in every
+powerdown case, the first case at ff_hot had not finished after 8 min: the
+190 cells cost about 70 s a simulated microsecond on one thread. The bench
+is now a command that runs the core's seven 5 us cases without the sequencer
+and a short deck of the sequencer (two 1.32 us cases, reset with the enable
+low, clock running and stopped) driving the core, and adds the core's worst
+case to the sequencer's worst share. It takes about 4 min at ff_hot.
+
+Model: node frozen with both switches off
+-----------------------------------------
+
+The model's exponential node update lost the whole step to rounding when the
+off-state conductance was tiny, so the node never swung and the turn-on
+voltage read about 97%. It now integrates the node's net current, with a
+series form for small steps. An explicit resistor term in a branch also went
+unstable for a large R/L (the known-answer test that opens the overtone
+branch with 1e12 ohm), so each resistor's drop is taken at the new current.
+
+Model: a figure missing without an error
+----------------------------------------
+
+In the switch deck a ``let`` on an operating-point vector, used after the
+transient, printed an empty figure while ngspice still exited 0. The deck
+was fixed, and the model bench now rejects empty or non-numeric figures and
+ngspice ``Error`` lines. A spurious fourth burst marker written at the train's
+last clock edge was also removed.
