@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design by reviewers who worked concrete cases
 through it, and fixed after their findings. A second review of the plan added
-case S1, the review of the first whole circuit added R13 to R17, and the
-review of the drawn core added L1 to L3. The table keeps each finding with
+case S1, the review of the first whole circuit added R13 to R17, the review
+of the drawn core added L1 to L3, and the review of the sequencer, its
+co-simulation and the model added Q1 to Q5. The table keeps each finding with
 the test or run that covers it and whether that has run. "Signoff" means the
 bench runs in every ``signoff run signoff/dashu.toml``, so in CI, at every
 corner the row names. Runs named here are listed in the README.
@@ -44,8 +45,11 @@ corner the row names. Runs named here are listed in the README.
      - serious
      - ``bias_en`` is ``en`` through gates only.
      - Powerdown bench (signoff) drops the enable with the phases frozen in
-       each quarter. The sequencer's case with ``clk`` stopped is not built
-       (signoff/pending).
+       each quarter, and its sequencer deck holds the transistor-level
+       sequencer in power-down with ``clk`` stopped. The logic bench
+       (signoff) stops ``clk`` in each quarter of a burst before ``en``
+       falls and checks that ``bias_en`` follows ``en`` with no clock:
+       0 failures in run seq-8.
    * - R4
      - With ``out`` idling high, the first P quarter moves nothing and the
        first edge comes late.
@@ -61,9 +65,13 @@ corner the row names. Runs named here are listed in the README.
      - The power-down figure left out the sequencer's clock.
      - serious
      - Clock gate in the sequencer.
-     - Not built. idd_ua covers the core only until the sequencer's netlist
-       is in the powerdown bench. The bench prints the vdd and vhv parts.
-       The clock-gate fault is pending.
+     - Powerdown bench (signoff): the sequencer's synthesised netlist on the
+       kit's transistor-level cells, reset with ``en`` low and ``clk``
+       running, is added to the core's worst case, and the own row
+       ``powerdown_sequencer`` holds its share to the plan's 0.5 uA at 85 C.
+       fault_clock_gate (the gate bypassed) fails that row. The row itself
+       is unmet at ff_hot, where the flops' leakage alone is most of the
+       budget (Q2, signoff/pending).
    * - R6
      - Starting the power bench at the source edge left the motional current
        wrong, so vds_on read anywhere from 0 to 8%.
@@ -106,15 +114,21 @@ corner the row names. Runs named here are listed in the README.
        flowing.
      - minor
      - Reset goes to the park.
-     - Not built: the sequencer and its reset are pending.
+     - Logic bench (signoff) pulses ``rst_n`` in each quarter of a burst and
+       checks the park after it. ``rst_n`` is asynchronous, so from a P
+       quarter it goes to the park with no dead quarter (Q1). The burst
+       bench does not pulse ``rst_n``.
    * - R11
      - The park went straight to P, so a faster P path overlapped the N
        switch.
      - minor
      - A dead quarter always separates the park from P.
      - Burst bench (signoff) from the park into the first burst, with the
-       own row ``burst_overlap`` (``burst.overlap_ns`` at most 0). The second burst needs the
-       sequencer's gating and is not built.
+       co-simulated sequencer and the own row ``burst_overlap``
+       (``burst.overlap_ns`` at most 0). The start of later bursts, and the
+       dead quarter from a P quarter into the park on ``en`` low, are
+       checked in the logic bench (signoff) on every clock, not on
+       transistors.
    * - R12
      - The ZVS window holds only for a common delay, a P-to-N skew acts to
        first order.
@@ -218,10 +232,62 @@ corner the row names. Runs named here are listed in the README.
      - serious
      - None in the circuit yet. The specification's load is the stated
        Van Dyke model, and its later duty-ratio trim search is the place to
-       follow a transducer that differs. The datasheet will state the
-       tolerance of Cm that the fixed phases allow.
+       follow a transducer that differs. The datasheet states the
+       tolerance of Cm that the fixed phases allow (about 2%).
      - Run r14 (load variants on the schematic bridge, 22 December 2026):
        Cm 275, 280, 290 and 295 pF, Rm 30.5 and 33 ohm, C0 1.36 and 1.42 nF.
+   * - Q1
+     - ``rst_n`` is an asynchronous reset, so asserted in a P quarter it
+       turns P off and N on at the same clock-free instant, with no dead
+       quarter between them.
+     - minor
+     - None. The drivers turn a switch off faster than on (2.1 ns against
+       3.05 ns phase to gate at tt, from the model bench's
+       characterisation), which leaves about 0.9 ns with both off. The node
+       is then pulled low by N with up to the motional current flowing, a
+       hard edge but no overlap.
+     - Logic bench (signoff) exempts this one transition from its
+       dead-quarter check and checks the park after it. Not simulated on
+       transistors.
+   * - Q2
+     - The sequencer's idle share is above the plan's 0.5 uA at ff_hot. Its
+       flops leak about 20 nA each there, and the clocked synchroniser and
+       clock gate draw about 0.29 uA.
+     - minor
+     - Three recorded attempts (below). Meeting 0.5 uA needs the sequence
+       state power-gated in power-down, with only the synchroniser and the
+       ``bias_en`` buffer powered. The specification's 10 uA holds with a
+       wide margin.
+     - Own row ``powerdown_sequencer`` (signoff), listed in signoff/pending
+       with its best figure.
+   * - Q3
+     - d_cosim loads one Icarus a process and cannot restart it after
+       ``reset``, so the wake bench's four cases hung after the first.
+     - serious
+     - The four cases run as four copies of the circuit in one transient,
+       behind one d_cosim instance with four sequencers.
+     - Wake bench (signoff) at every corner, run seq-8.
+   * - Q4
+     - The transistor-level sequencer costs about 70 s a simulated
+       microsecond, so the powerdown bench with it in every case would not
+       fit CI.
+     - serious
+     - The powerdown bench is a command that runs the core's cases without
+       the sequencer and a short sequencer deck, and adds the core's worst
+       case to the sequencer's worst share. The sum overstates the macro,
+       because the sequencer has no supply in the cases that lose vdd. The
+       sequencer's power in a burst is left out of the power bench's total,
+       which moves efficiency by 0.017 point at tt and 0.015 point at ss_hot
+       (runs seqpower-tt and seqpower-ss_hot, ``make sequencer-power``).
+     - Powerdown bench (signoff), run seq-8, and the two sequencer power
+       runs outside CI.
+   * - Q5
+     - The model's gate energy comes from a drive deck that holds ``out``
+       with a source, so the P switch's gate-drain charge is not counted as
+       supply energy.
+     - minor
+     - None. Estimated at about 0.1% of supply power, not simulated.
+     - Model bench (signoff): model_agreement within 3 points at tt.
 
 Settling of the power bench
 ---------------------------
