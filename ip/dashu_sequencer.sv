@@ -22,23 +22,17 @@ module dashu_sequencer (
     output logic        bias_en
 );
 
-  typedef enum logic [1:0] {
-    WAKE  = 2'd0,
-    BURST = 2'd1,
-    REST  = 2'd2
-  } section_t;
-
   localparam logic [1:0] QUARTER_P = 2'd0;
   localparam logic [1:0] QUARTER_N = 2'd2;
   localparam logic [1:0] QUARTER_LAST = 2'd3;
 
   logic en_meta, en_sync;
   logic gclk, clock_enable;
-  section_t section, section_next;
+  logic burst, burst_next;
   logic [1:0] quarter, quarter_next;
   logic [11:0] count, count_next;
   logic phase_p_next, phase_n_next;
-  logic at_reset, last_cycle, burst_next;
+  logic last_cycle, section_end, on_zero, off_zero;
 
   // power-down path
   sg13g2_buf_2 bias_buffer (
@@ -56,9 +50,17 @@ module dashu_sequencer (
       en_sync <= en_meta;
     end
 
+  // Each section loads count with its length and counts it down to 1. The
+  // wake-up park starts from the cleared count, so 0 marks a last cycle too.
+  // A continuous wave reloads its off_cycles of zero at every cycle's end,
+  // which keeps it in the burst.
+  assign last_cycle = count[11:1] == '0;
+  assign section_end = quarter == QUARTER_LAST && last_cycle;
+  assign on_zero = on_cycles == '0;
+  assign off_zero = off_cycles == '0;
+
   // clock gate
-  assign at_reset = section == WAKE && quarter == 2'd0 && count == '0 && phase_n && !phase_p;
-  assign clock_enable = en_sync || !at_reset;
+  assign clock_enable = en_sync || !(quarter == 2'd0 && last_cycle && !phase_p);
 
   sg13g2_lgcp_1 clock_gate (
       .GCLK(gclk),
@@ -68,59 +70,41 @@ module dashu_sequencer (
 
   // next quarter
   always_comb begin
-    section_next = section;
+    burst_next = burst;
     quarter_next = quarter + 2'd1;
     count_next = count;
-    last_cycle = 1'b0;
 
     if (!en_sync) begin
       // A P quarter goes to a dead quarter first and then to the park.
-      section_next = WAKE;
+      burst_next = 1'b0;
       quarter_next = phase_p ? QUARTER_LAST : 2'd0;
       count_next = '0;
+    end else if (section_end) begin
+      // on_cycles of zero holds the park, off_cycles of zero never parks
+      burst_next = !on_zero && (!burst || off_zero);
+      count_next = burst ? off_cycles : on_cycles;
     end else begin
-      case (section)
-        WAKE: last_cycle = 1'b1;
-        BURST: last_cycle = count == on_cycles - 12'd1;
-        default: last_cycle = off_cycles == '0 || count == off_cycles - 12'd1;
-      endcase
-
-      if (quarter == QUARTER_LAST) begin
-        count_next = last_cycle ? '0 : count + 12'd1;
-        if (last_cycle) begin
-          if (on_cycles == '0) section_next = REST;
-          else if (section == BURST && off_cycles != '0) section_next = REST;
-          else section_next = BURST;
-        end
-      end
-
-      // on_cycles of zero holds the park without counting
-      if (on_cycles == '0 && section != BURST) begin
-        section_next = REST;
-        quarter_next = 2'd0;
-        count_next = '0;
-      end
+      count_next = count - {11'd0, quarter == QUARTER_LAST};
     end
   end
 
   // phases for the next quarter
   always_comb begin
-    burst_next = section_next == BURST;
     phase_p_next = burst_next && quarter_next == QUARTER_P;
-    phase_n_next = burst_next ? quarter_next == QUARTER_N
-                              : !(quarter_next == QUARTER_LAST && last_cycle && en_sync && on_cycles != '0);
-    if (!en_sync && quarter_next == QUARTER_LAST) phase_n_next = 1'b0;
+    if (burst_next) phase_n_next = quarter_next == QUARTER_N;
+    else if (!en_sync) phase_n_next = quarter_next != QUARTER_LAST;
+    else phase_n_next = !(quarter_next == QUARTER_LAST && last_cycle && !on_zero);
   end
 
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
-      section <= WAKE;
+      burst   <= 1'b0;
       quarter <= 2'd0;
       count   <= '0;
       phase_p <= 1'b0;
       phase_n <= 1'b1;
     end else begin
-      section <= section_next;
+      burst   <= burst_next;
       quarter <= quarter_next;
       count   <= count_next;
       phase_p <= phase_p_next;
