@@ -1,7 +1,7 @@
 # Power-down current, worst over the cases of the powerdown bench
 #
 # The macro's figure is the core's worst case plus the sequencer's worst idle
-# share. The two draw from their own supplies and the sequencer's outputs are
+# share, from its cases with the clock running and stopped. The two draw from their own supplies and the sequencer's outputs are
 # static in power-down, so the sum can only overstate the macro: in the cases
 # that lose vdd the sequencer has no supply at all.
 source [file join [file dirname [info script]] measure.tcl]
@@ -15,6 +15,8 @@ set window [expr {4.0 / 3.928e6}]
 
 set cores {}
 set shares {}
+set running {}
+set stopped {}
 set gates {}
 set worst_core {}
 set worst_total -Inf
@@ -37,6 +39,11 @@ foreach path $paths {
         set share [measure::mean $times [measure::column $table iseq] $from $end]
         measure::report ${case}_sequencer_ua [expr {1e6 * $share}]
         lappend shares $share
+        if {[string match sequencer_running* $case]} {
+            lappend running $share
+        } elseif {[string match sequencer_stopped* $case]} {
+            lappend stopped $share
+        }
     }
     set supply [measure::value_at $times [measure::column $table vhv] $end]
     set gp [measure::value_at $times [measure::column $table gp] $end]
@@ -48,8 +55,8 @@ foreach path $paths {
         set worst_core [list $high $low]
     }
 }
-if {[llength $shares] == 0} {
-    error "no sequencer case among the files"
+if {[llength $running] == 0 || [llength $stopped] == 0} {
+    error "the sequencer needs a case with the clock running and one with it stopped"
 }
 
 set core [measure::worst $cores max]
@@ -58,4 +65,9 @@ measure::report idd_ua [expr {1e6 * ($core + $share)}]
 measure::report idd_hv_ua [expr {1e6 * [lindex $worst_core 0]}]
 measure::report idd_vdd_ua [expr {1e6 * [lindex $worst_core 1]}]
 measure::report sequencer_ua [expr {1e6 * $share}]
+
+# The clock's part of the share: what the clock adds to the leakage while the
+# sequencer waits in its reset state, the current that the clock gate is for.
+set clocked [expr {[measure::worst $running max] - [measure::worst $stopped min]}]
+measure::report sequencer_clock_ua [expr {1e6 * $clocked}]
 measure::report gate_on_v [measure::worst $gates max]

@@ -202,21 +202,27 @@ test wake-post-7 "a missing file fails" -body {
 } -result 1
 
 foreach {name order} {
-    order-1 {powerdown_a.dat powerdown_b.dat sequencer_static.dat sequencer_clocked.dat}
-    order-2 {sequencer_clocked.dat sequencer_static.dat powerdown_b.dat powerdown_a.dat}
+    order-1 {powerdown_a.dat powerdown_b.dat sequencer_stopped_static.dat sequencer_running_pulses.dat}
+    order-2 {sequencer_running_pulses.dat sequencer_stopped_static.dat powerdown_b.dat powerdown_a.dat}
 } {
     test powerdown-post-$name "worst core case plus worst sequencer share, files in $order" -body {
         set f [figures powerdown_post.tcl {*}[lmap file $order {file join $cases $file}]]
         list [near [dict get $f idd_ua] 6.0 0.01] [near [dict get $f idd_hv_ua] 1.0 0.001] \
-            [near [dict get $f idd_vdd_ua] 4.0 0.001] [near [dict get $f sequencer_ua] 1.0 0.01]
-    } -result {1 1 1 1}
+            [near [dict get $f idd_vdd_ua] 4.0 0.001] [near [dict get $f sequencer_ua] 1.0 0.01] \
+            [near [dict get $f sequencer_clock_ua] 0.7 0.01]
+    } -result {1 1 1 1 1}
 }
 test powerdown-post-clocked "a clocked share is averaged over whole clock periods" -body {
-    set f [figures powerdown_post.tcl [file join $cases sequencer_clocked.dat]]
+    set f [figures powerdown_post.tcl [file join $cases sequencer_running_pulses.dat] \
+        [file join $cases sequencer_stopped_static.dat]]
     list [near [dict get $f sequencer_ua] 1.0 0.01] [near [dict get $f idd_ua] 1.2 0.01]
 } -result {1 1}
+test powerdown-post-no-stopped "a sequencer without its stopped-clock case fails" -body {
+    fails powerdown_post.tcl [file join $cases powerdown_a.dat] [file join $cases sequencer_running_pulses.dat]
+} -result 1
 test powerdown-post-no-share "a sequencer case without its supply's current fails" -body {
-    fails powerdown_post.tcl [file join $cases powerdown_a.dat] [file join $cases sequencer_no_share.dat]
+    fails powerdown_post.tcl [file join $cases powerdown_a.dat] [file join $cases sequencer_running_no_share.dat] \
+        [file join $cases sequencer_stopped_static.dat]
 } -result 1
 test powerdown-post-no-sequencer "core cases alone fail" -body {
     fails powerdown_post.tcl [file join $cases powerdown_a.dat] [file join $cases powerdown_b.dat]

@@ -262,17 +262,17 @@ proc sequencer_clocked {name} {
     }
     write_table $name {time ihv ivdd iseq gp gn vhv} $rows
 }
-sequencer_clocked sequencer_clocked.dat
+sequencer_clocked sequencer_running_pulses.dat
 
 set rows {}
 for {set index 0} {$index <= 1500} {incr index} {
     lappend rows [list [expr {$index * 1e-9}] 1e-7 1e-7 3e-7 $supply 0.0 $supply]
 }
-write_table sequencer_static.dat {time ihv ivdd iseq gp gn vhv} $rows
+write_table sequencer_stopped_static.dat {time ihv ivdd iseq gp gn vhv} $rows
 
 # A sequencer case written without its own supply's current
 set rows {}
 for {set index 0} {$index <= 1500} {incr index} {
     lappend rows [list [expr {$index * 1e-9}] 1e-7 1e-7 $supply 0.0 $supply]
 }
-write_table sequencer_no_share.dat {time ihv ivdd gp gn vhv} $rows
+write_table sequencer_running_no_share.dat {time ihv ivdd gp gn vhv} $rows
