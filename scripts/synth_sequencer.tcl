@@ -18,10 +18,31 @@ yosys select -assert-count 1 t:sg13g2_lgcp_1 c:clock_gate %i
 yosys select -assert-count 1 t:sg13g2_buf_2 c:bias_buffer %i
 yosys setattr -set keep 1 c:clock_gate c:bias_buffer
 
+# Low-leakage mapping. Only the least leaky cell of each footprint is
+# offered, by the Liberty's cell_leakage_power, and abc maps for area with
+# amap in place of its delay-driven default, because every path has most of
+# a 254.6 ns clock to spare.
+set channel [open $liberty]
+set cell ""
+set leakage {}
+set footprints {}
+foreach line [split [read $channel] \n] {
+  if {[regexp {^\s*cell\s*\(\s*"?(\w+)"?\s*\)} $line -> cell]} { continue }
+  if {[regexp {^\s*cell_footprint\s*:\s*"?(\w+)"?} $line -> footprint]} { dict lappend footprints $footprint $cell }
+  if {[regexp {^\s*cell_leakage_power\s*:\s*([0-9.eE+-]+)} $line -> power]} { dict set leakage $cell $power }
+}
+close $channel
+set dont_use {}
+dict for {footprint cells} $footprints {
+  set ranked [lsort -real -index 1 [lmap cell $cells {list $cell [dict get $leakage $cell]}]]
+  foreach entry [lrange $ranked 1 end] { lappend dont_use -dont_use [lindex $entry 0] }
+}
+if {[llength $dont_use] < 20} { error "too few leaky cells found in $liberty" }
+
 # map
 yosys synth -top dashu_sequencer -flatten
-yosys dfflibmap -liberty $liberty
-yosys abc -liberty $liberty
+yosys dfflibmap -liberty $liberty {*}$dont_use
+yosys abc -liberty $liberty {*}$dont_use -script "+strash;dch -f;amap"
 yosys opt_clean -purge
 
 # ties and port buffers
