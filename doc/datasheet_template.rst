@@ -158,8 +158,9 @@ Wake-up and power-down
 
 The power-down current adds the core's worst case to the sequencer's worst
 idle share. The sequencer's share exceeds the plan's 0.5 uA at ff_hot,
-where its 21 flops alone leak about 0.42 uA; the specification's limit of
-10 uA holds with a wide margin.
+where its 19 flops alone leak about 0.38 uA and the synchroniser's clock
+adds about 0.29 uA. The specification's limit of 10 uA holds with a wide
+margin.
 
 Burst train (model)
 -------------------

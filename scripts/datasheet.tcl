@@ -182,6 +182,7 @@ set wake [list \
     [row "Reference 2 us after a vhv ramp" extracted startup iref_pct "" % "at least 90"] \
     [row "Power-down current, both supplies, 85 C" extracted powerdown idd_ua temp_85 uA "at most 10"] \
     [row "Sequencer's share of it, 85 C" extracted powerdown sequencer_ua temp_85 uA "0.5 (plan)"] \
+    [row "Running clock's part of that share, 85 C" extracted powerdown sequencer_clock_ua temp_85 uA "at most 0.5"] \
     [row "Gate drive left on after power-down, 85 C" extracted powerdown gate_on_v temp_85 V "at most 0.1"] \
 ]
 
