@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who worked concrete cases
 through it, and fixed after their findings. A second review of the plan added
 case S1, the review of the first whole circuit added R13 to R17, the review
 of the drawn core added L1 to L3, and the review of the sequencer, its
-co-simulation and the model added Q1 to Q5. The table keeps each finding with
+co-simulation and the model added Q1 to Q6. The table keeps each finding with
 the test or run that covers it and whether that has run. "Signoff" means the
 bench runs in every ``signoff run signoff/dashu.toml``, so in CI, at every
 corner the row names. Runs named here are listed in the README.
@@ -87,8 +87,9 @@ corner the row names. Runs named here are listed in the README.
      - Short wake bench, 34 us burst, faults on short rows, and a merged
        extraction of the bridge (L2).
      - README run table with the measured times. The whole ``.ci/run``,
-       both configurations with three faults, took 8 min 16 s on 8 cores
-       (run drawn-8) and 27 min 16 s on 2 cores with taskset (run drawn-2).
+       both configurations with five faults, the model, the logic bench and
+       the stock flow, took 14 min 52 s on 8 cores (run seq-8) and @SEQ2@
+       on 2 cores with taskset (run seq-2).
    * - R8
      - Every on HV gate sees 3.6 V at vhv = 3.6 V.
      - serious
@@ -287,7 +288,63 @@ corner the row names. Runs named here are listed in the README.
        supply energy.
      - minor
      - None. Estimated at about 0.1% of supply power, not simulated.
-     - Model bench (signoff): model_agreement within 3 points at tt.
+     - Model bench (signoff): model_agreement 0.15 point at tt and at most
+       0.18 at every corner in run seq-8.
+   * - Q6
+     - The powerdown bench simulates yosys's netlist of the sequencer (113
+       cells), not the routed block. The stock flow adds 51 hold delay
+       cells, 13 clock-tree buffers (some on the free clock) and 36 port and
+       placement buffers (run flow-2). By the slow Liberty the routed block
+       leaks about 243 nW against about 90 nW, and the clock-tree buffers on
+       the free clock would add to the clocked share.
+     - minor
+     - None yet. The routed netlist in the powerdown bench is the fix; the
+       specification's 10 uA would still hold at three times the simulated
+       share.
+     - Listed in signoff/pending.
+
+The sequencer's power-down share
+--------------------------------
+
+Q2's row, ``powerdown_sequencer``, had three recorded attempts, each
+``signoff sim signoff/dashu.toml powerdown --corner ff_hot`` (85 C, 1.32 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Sequencer
+     - Cells (flops)
+     - Clock running
+     - Clock stopped
+   * - pd-seq-1
+     - first cut, up-counter compared with ``on_cycles`` - 1 and ``off_cycles`` - 1
+     - 190 (21)
+     - 1.502 uA
+     - 1.216 uA
+   * - pd-seq-2
+     - each section counted down from its length, one burst flop
+     - 119 (19)
+     - 1.105 uA
+     - 0.819 uA
+   * - pd-seq-3
+     - the same, mapped with only the least leaky cell of each footprint and
+       abc's area mapper
+     - 113 (19)
+     - 1.057 uA
+     - 0.772 uA
+
+Single kit cells at the same corner (run cell-leak-1) leak 20.7 nA
+(``sg13g2_dfrbpq_1`` holding 0) to 25.8 nA (holding 1), 16.9 nA (the closed
+clock gate) and 11.0 nA (``sg13g2_buf_2``), and the free clock adds 0.285 uA
+in all three runs. Twenty flops, the clock gate and the ``bias_en`` buffer
+with no logic at all would draw about 0.45 uA stopped and 0.73 uA running,
+so no flop-based sequencer with this state meets 0.5 uA. Switching off the
+supply of the sequence flops and their logic in power-down would: only the
+synchroniser, the clock gate and the buffer stay powered, about 69 nA plus
+the clock's 0.285 uA. The power-down state is the reset state, so nothing
+needs keeping, but the kit has no power-switch or isolation cells, so they
+would be drawn by hand, and the wake-up must still fit in six clocks.
 
 Settling of the power bench
 ---------------------------

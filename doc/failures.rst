@@ -336,3 +336,26 @@ transient, printed an empty figure while ngspice still exited 0. The deck
 was fixed, and the model bench now rejects empty or non-numeric figures and
 ngspice ``Error`` lines. A spurious fourth burst marker written at the train's
 last clock edge was also removed.
+
+Sequencer: idle share above the plan's budget
+---------------------------------------------
+
+With the enable low the first sequencer drew 1.50 uA from vdd at ff_hot
+(run pd-seq-1) against the plan's 0.5 uA, because its 21 flops leak about
+20 nA each at 85 C and 1.32 V and the free clock still reaches the
+synchroniser and the clock gate. Counting each section down from its length
+(119 cells, 19 flops) gave 1.105 uA, and mapping for low leakage (113 cells)
+1.057 uA (runs pd-seq-2 and pd-seq-3). The row stays unmet: the design
+review's section on the sequencer's power-down share has the floor and the
+change that would meet it. Setting ``ABC_AREA`` in the stock flow made its
+netlist larger (158 cells in place of 137, run flow-3), so the flow keeps
+its own mapping.
+
+Fault that could catch nothing
+------------------------------
+
+fault_clock_gate first aimed at ``powerdown_sequencer``, which already fails
+at ff_hot, and signoff refused it: a row that fails without the fault can
+catch nothing. The own row ``powerdown_clock`` now holds the running clock's
+part of the share (clock running less clock stopped), the current the clock
+gate is there for, and the fault is aimed at it.

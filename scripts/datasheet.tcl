@@ -75,8 +75,8 @@ foreach corner $corners {
 # bench that no corner bears on.
 proc values {view bench figure condition} {
     global figures corners
-    # the model bench runs in the whole circuit's sign-off
-    set source [expr {$view eq "model" ? "extracted" : $view}]
+    # the model, logic and flow benches run in the whole circuit's sign-off
+    set source [expr {$view in {model logic routed} ? "extracted" : $view}]
     if {![dict exists $figures $source $bench]} {
         error "no $bench runs in the $view view"
     }
@@ -103,7 +103,10 @@ proc values {view bench figure condition} {
 }
 
 proc number {value} {
-    if {abs($value) >= 1000 || ($value != 0 && abs($value) < 0.01)} {
+    if {abs($value) >= 1000} {
+        return [format %.0f $value]
+    }
+    if {$value != 0 && abs($value) < 0.01} {
         return [format %.3g $value]
     }
     return [format %.4g $value]
@@ -117,9 +120,11 @@ proc row {label view bench figure condition unit limit} {
     set high [tcl::mathfunc::max {*}$numbers]
     set typical [expr {[dict exists $found tt] ? [number [dict get $found tt]] : [dict exists $found -] ? [number [dict get $found -]] : "-"}]
     set where {}
-    dict for {corner value} $found {
-        if {$value == $low} { lappend where "min $corner" }
-        if {$value == $high} { lappend where "max $corner" }
+    if {$low != $high} {
+        dict for {corner value} $found {
+            if {$value == $low} { lappend where "min $corner" }
+            if {$value == $high} { lappend where "max $corner" }
+        }
     }
     return [list $label $view [number $low] $typical [number $high] $unit $limit [join [lsort -unique $where] ", "]]
 }
@@ -199,12 +204,12 @@ set voltages [list \
 ]
 
 set logic [list \
-    [row "Logic bench failures" extracted logic failures none "" "0"] \
-    [row "Outputs unknown after reset" extracted logic reset_unknowns none "" "0"] \
-    [row "Setup slack, slow and fast, 5% derate" extracted flow setup_slack_ns none ns "at least 0"] \
-    [row "Hold slack, slow and fast, 5% derate" extracted flow hold_slack_ns none ns "at least 0"] \
-    [row "Routing DRC and antenna violations" extracted flow violations none "" "0"] \
-    [row "Timing derate, early and late" extracted flow derate_pct none % "at least 5"] \
+    [row "Logic bench failures" logic logic failures none "" "0"] \
+    [row "Outputs unknown after reset" logic logic reset_unknowns none "" "0"] \
+    [row "Setup slack, slow and fast, 5% derate" routed flow setup_slack_ns none ns "at least 0"] \
+    [row "Hold slack, slow and fast, 5% derate" routed flow hold_slack_ns none ns "at least 0"] \
+    [row "Routing DRC and antenna violations" routed flow violations none "" "0"] \
+    [row "Timing derate, early and late" routed flow derate_pct none % "at least 5"] \
 ]
 
 set tables [dict create \

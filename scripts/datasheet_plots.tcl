@@ -15,7 +15,7 @@ foreach path [list $power $wake] {
 
 # switch node, both gates and the motional current over the measured cycles
 set steady [join [list \
-    "set terminal pngcairo size 800,560 font ',9'" \
+    "set terminal pngcairo size 800,560 font ',9' noenhanced" \
     "set output '$steady_image'" \
     "set multiplot layout 2,1" \
     "set key outside right" \
@@ -33,7 +33,7 @@ exec gnuplot << $steady
 
 # wake-up from enable with out idling low
 set wakeup [join [list \
-    "set terminal pngcairo size 800,560 font ',9'" \
+    "set terminal pngcairo size 800,560 font ',9' noenhanced" \
     "set output '$wake_image'" \
     "set multiplot layout 2,1" \
     "set key outside right" \

@@ -6,81 +6,116 @@ PMOS and an NMOS switch on the 3.3 V supply (vhv) drive the switch node
 `out` at 0.982 MHz, a quarter of a 3.928 MHz clock. The transducer's motional
 branch looks inductive at the carrier, so with the on-chip shunt array the
 node swings to each rail during the dead quarter and every switch turns on at
-close to zero volts. The control side (phases, enable) is on the 1.2 V supply
-(vdd), and level shifters with a reference of their own move it to vhv.
+close to zero volts. The control side is on the 1.2 V supply (vdd): a
+SystemVerilog sequencer makes the two phases, gates the bursts and orders the
+wake-up, and level shifters with a reference of their own move its signals
+to vhv.
 
 Every analog block is a transistor-level SPICE subcircuit on the kit. The
 output stage, dashu_bridge (both switch arrays with the last stage of each
 gate driver), is drawn in Magic and simulated on its extracted netlist. The
-sequencer and its real-number model are not built yet. Until then, the
-benches drive the phases and the enable from kit buffers in the sequencer's
-order: the park (N switch on), one dead quarter, then P.
+sequencer (ip/dashu_sequencer.sv) goes through the kit's stock OpenROAD flow,
+is co-simulated in ngspice with d_cosim and Icarus in the wake and burst
+benches, and is simulated as its synthesised netlist on the kit's
+transistor-level cells in the powerdown bench. A real-number SystemVerilog
+model (model/dashu_model.sv), parameterised at each corner from block
+simulations, runs the 1 kHz burst trains that transistors cannot. The
+datasheet is doc/datasheet.rst.
 
 ```
-                 vdd domain                    vhv domain
- bias_en ──► dashu_enable_shifter ── en_hv ──┬──► dashu_bias ── vbp ──┐
-                                             └──► driver NANDs        │
- phase_p ──► dashu_level_shifter (P) ◄───────────────────────────────┤
-                  └─► dashu_driver_high ── drive_p ─┐                 │
- phase_n ──► dashu_level_shifter (N) ◄───────────────────────────────┘
-                  └─► dashu_driver_low ─── drive_n ─┤
+            vdd domain                                  vhv domain
+ clk, rst_n, en,        ┌─ bias_en ──► dashu_enable_shifter ── en_hv ──┬──► dashu_bias ── vbp ──┐
+ on_cycles, off_cycles ─┤                                              └──► driver NANDs        │
+ dashu_sequencer (SV) ──┼─ phase_p ──► dashu_level_shifter (P) ◄────────────────────────────────┤
+                        │                 └─► dashu_driver_high ── drive_p ─┐                   │
+                        └─ phase_n ──► dashu_level_shifter (N) ◄────────────────────────────────┘
+                                          └─► dashu_driver_low ─── drive_n ─┤
                     dashu_bridge (drawn): final stages ─ gp, gn ─ switches ── out ──┬── dashu_shunt_cap
                                                                                     └── transducer (bench model)
 ```
 
 ## Results
 
-Run **drawn-8** is the whole `.ci/run` of 22 December 2026 on 8 cores, in a
+Run **seq-8** is the whole `.ci/run` of 22 December 2026 on 8 cores, in a
 clean clone: `signoff run signoff/dashu_bridge.toml`, which ends SIGNOFF
 PASS, then `signoff run signoff/dashu.toml`, which ends SIGNOFF OPEN with
-every failed item on the pending list. In the second, dashu_bridge is its
-capacitance-only extraction (fingers merged, see below) and every other
-block is schematic with its wire estimates. Worst means the worst of the
-specification's corners (tt, ss_cold, ss_hot, ff_hot) for that row.
+one failed item, the own row powerdown_sequencer, on the pending list. In the
+second, dashu_bridge is its capacitance-only extraction (fingers merged, see
+below), every other analog block is schematic with its wire estimates, and
+the sequencer is co-simulated (wake, burst) or transistor-level
+(powerdown). Worst means the worst of the specification's corners (tt,
+ss_cold, ss_hot, ff_hot) for that row.
 
-| Row | Figure | Limit | Worst | Where | tt | Run |
-|---|---|---|---|---|---|---|
-| function_typical | zero-voltage cycles of the last 8 | at least 8 | 8 | tt | 8 | drawn-8, extracted bridge |
-| function | zero-voltage cycles of the last 8 | at least 8 | 8 | every corner | 8 | drawn-8, extracted bridge |
-| efficiency | efficiency at vhv 3.0 V (%) | at least 70 | 94.73 | ss_hot | 95.34 | drawn-8, extracted bridge |
-| efficiency (dashu_bridge.toml) | the same in the bridge's own configuration (%) | at least 70 | 94.73 | ss_hot | 95.37 | drawn-8, extracted bridge |
-| output_power | fundamental power in Rm at vhv 3.0 V (mW) | at least 11 | 13.50 | ss_hot | 13.76 | drawn-8, extracted bridge |
-| third_harmonic | third harmonic of `out` (dBc) | at most −12 | −14.29 | ff_hot | −14.50 | drawn-8, extracted bridge |
-| zvs | turn-on Vds (% of vhv) | at most 10 | 4.008 | ss_hot | 3.214 | drawn-8, extracted bridge |
-| zvs_mismatch | turn-on Vds, 20 mismatch samples at tt and ss_hot (% of vhv) | at most 10 | 4.026 | ss_hot | 3.219 | drawn-8, extracted bridge |
-| wake_bias | enable to reference within 5% (us) | at most 2 | 0.540 | ss_hot | 0.304 | drawn-8, extracted bridge |
-| wake_first_edge | enable to first edge of `out` (us) | at most 2 | 1.536 | ss_hot | 1.534 | drawn-8, extracted bridge |
-| wake_first_zvs | enable to first zero-voltage cycle (us) | at most 25 | 11.26 | ss_cold | 10.24 | drawn-8, extracted bridge |
-| powerdown_current | current with enable low, core only (uA) | at most 10 | 0.0530 | ff_hot, 85 C | 0.0143 | drawn-8, extracted bridge |
-| supply_power | total power at vhv 3.3 V (mW) | at most 40 | 17.47 | tt | 17.47 | drawn-8, extracted bridge |
-| bias_startup | reference 2 us after the supply ramp (%) | at least 90 | 99.999 | ss_hot | 100.0 | drawn-8, extracted bridge |
-| efficiency_stretch | efficiency at tt (%), stretch row | at least 80 | 95.48 | tt | 95.48 | drawn-8, extracted bridge |
-| wake_overlap | both switches on at wake-up (ns), own row | at most 0 | 0 | every corner | 0 | drawn-8, extracted bridge |
-| burst_overlap | both switches on, park into burst (ns), own row | at most 0 | 0 | every corner | 0 | drawn-8, extracted bridge |
-| powerdown_gates | gate drive left on after power-down (V), own row | at most 0.1 | 1.3e−7 | ff_hot, 85 C | 8.6e−8 | drawn-8, extracted bridge |
-| skew_mismatch | P minus N delay, 20 mismatch samples at tt and ss_hot (ns), own row | −4 to 4 | −0.080 | ss_hot | −0.069 to 0.015 | drawn-8, extracted bridge |
+| Row | Figure | Limit | Worst | Where | tt |
+|---|---|---|---|---|---|
+| function_typical | zero-voltage cycles of the last 8 | at least 8 | 8 | tt | 8 |
+| function | zero-voltage cycles of the last 8 | at least 8 | 8 | every corner | 8 |
+| efficiency | efficiency at vhv 3.0 V (%) | at least 70 | 94.73 | ss_hot | 95.34 |
+| efficiency (dashu_bridge.toml) | the same in the bridge's own configuration (%) | at least 70 | 94.73 | ss_hot | 95.37 |
+| output_power | fundamental power in Rm at vhv 3.0 V (mW) | at least 11 | 13.50 | ss_hot | 13.76 |
+| third_harmonic | third harmonic of `out` (dBc) | at most −12 | −14.29 | ff_hot | −14.50 |
+| zvs | turn-on Vds (% of vhv) | at most 10 | 4.008 | ss_hot | 3.214 |
+| zvs_mismatch | turn-on Vds, 20 mismatch samples at tt and ss_hot (% of vhv) | at most 10 | 4.026 | ss_hot | 3.18 to 3.22 |
+| wake_bias | enable to reference within 5% (us) | at most 2 | 0.540 | ss_hot | 0.305 |
+| wake_first_edge | enable to first edge of `out` (us) | at most 2 | 1.536 | ss_hot | 1.533 |
+| wake_first_zvs | enable to first zero-voltage cycle (us) | at most 25 | 11.20 | ss_cold | 10.18 |
+| powerdown_current | current with enable low, core and sequencer (uA) | at most 10 | 1.112 | ff_hot, 85 C | 0.324 |
+| supply_power | total power at vhv 3.3 V (mW) | at most 40 | 17.47 | tt | 17.47 |
+| bias_startup | reference 2 us after the supply ramp (%) | at least 90 | 99.999 | ss_hot | 100.0 |
+| model_agreement | model efficiency against the transistors (points) | at most 3 | 0.15 | tt | 0.15 |
+| logic_bench | failures of the sequencer's self-checking bench | 0 | 0 | no corner | |
+| logic_reset | sequencer outputs unknown after reset | 0 | 0 | no corner | |
+| flow_setup | setup slack, routed, slow and fast, 5% derate (ns) | at least 0 | 1.663 | no corner | |
+| flow_hold | hold slack, the same (ns) | at least 0 | 0.110 | no corner | |
+| flow_violations | routing DRC and antenna violations | 0 | 0 | no corner | |
+| flow_derate | derate applied early and late (%) | at least 5 | 5 | no corner | |
+| efficiency_stretch | efficiency at tt (%), stretch row | at least 80 | 95.48 | tt | 95.48 |
+| wake_overlap | both switches on at wake-up (ns), own row | at most 0 | 0 | every corner | 0 |
+| burst_overlap | both switches on, park into burst (ns), own row | at most 0 | 0 | every corner | 0 |
+| powerdown_gates | gate drive left on after power-down (V), own row | at most 0.1 | 1.3e−7 | ff_hot, 85 C | 8.6e−8 |
+| powerdown_sequencer | sequencer's share of the power-down current (uA), own row | at most 0.5 | **1.057, unmet** | ff_hot, 85 C | 0.309 |
+| powerdown_clock | the running clock's part of that share (uA), own row | at most 0.5 | 0.286 | ff_hot, 85 C | 0.193 |
+| skew_mismatch | P minus N delay, 20 mismatch samples at tt and ss_hot (ns), own row | −4 to 4 | −0.080 | ss_hot | −0.069 to 0.015 |
+| model_vds_on | turn-on Vds in the model (% of vhv), own row | at most 10 | 4.041 | ss_hot | 3.149 |
 
 The efficiency row of signoff/dashu_bridge.toml runs the power bench with
 only the bridge listed and the other blocks included as schematic, and that
 configuration also holds the bridge's DRC, LVS and its fault. The
-powerdown_current row covers the core only, because the sequencer's netlist
-is not in the powerdown bench yet. The rows model_agreement, logic_bench, logic_reset and flow_* have no
-bench yet and fail, as listed in `signoff/pending`. The planted faults
-fault_shunt_units (spec:zvs), fault_startup_cut (spec:wake_bias) and
-fault_bridge_finger (lvs) are all caught in run drawn-8.
+powerdown_current row adds the core's worst case to the sequencer's worst
+idle share. The sequencer's share is above the plan's budget of 0.5 uA at
+ff_hot after three recorded attempts (1.502, 1.105 and 1.057 uA in runs
+pd-seq-1 to pd-seq-3), because its 19 flops alone leak about 0.38 uA there
+and the synchroniser's clock adds 0.29 uA. It stays in `signoff/pending` with
+its best figure; meeting it needs the sequence state power-gated in
+power-down (design review Q2). The specification's 10 uA holds with a wide
+margin. The planted faults fault_shunt_units (spec:zvs),
+fault_shunt_units_model (spec:model_vds_on), fault_startup_cut
+(spec:wake_bias), fault_clock_gate (spec:powerdown_clock) and
+fault_bridge_finger (lvs) are all caught in run seq-8.
 
-Other figures of run drawn-8 at tt: Ron 1.42 Ω (P) and 1.44 Ω (N), P minus N
+The sequencer's own supply power in a burst is left out of the power bench's
+total: 3.02 uW at tt and 2.30 uW at ss_hot on its transistor-level netlist
+(runs seqpower-tt and seqpower-ss_hot), which moves efficiency by 0.017 and
+0.015 point. The powerdown bench simulates yosys's netlist of the sequencer,
+not the routed one, which adds hold, clock-tree and port buffers (design
+review Q6).
+
+Other figures of run seq-8 at tt: Ron 1.42 Ω (P) and 1.44 Ω (N), P minus N
 delay −0.031 ns, largest HV |Vds| 3.30 V and |Vgs| 3.31 V in the power bench
-and 3.61 V |Vds| in the burst bench at ff_hot, reference current 5.06 uA,
-vhv current before the first P quarter at most 6.4 mA.
+and 3.61 V |Vds| in the burst bench at ff_hot, reference current 5.06 uA.
+The model gives 95.63% against the transistors' 95.48% at tt and, over a
+1 kHz train at 20% duty, 3.55 mW average supply power, 3.30 mW average
+fundamental power in Rm and the first zero-voltage cycle 8.66 us after each
+burst's first edge.
 
 ![burst at tt](doc/burst_tt.png)
 
 The plot (`make demo`, run **demo-drawn** of 22 December 2026, extracted
-bridge) shows the burst bench at tt: the wake-up from `out` idling high, the
-last three carrier cycles with each switch turning on after the node has
-reached its rail, and the motional current building up over the first
-10 us.
+bridge, before the sequencer was co-simulated) shows the burst bench at tt:
+the wake-up from `out` idling high, the last three carrier cycles with each
+switch turning on after the node has reached its rail, and the motional
+current building up over the first 10 us. The datasheet's plots are from
+run seq-8.
 
 ### Extracted against schematic
 
@@ -147,14 +182,15 @@ which CI prints before each run. There are two configurations, and CI runs
 both: signoff/dashu_bridge.toml (kind analog) judges the drawn output stage
 alone, with DRC, LVS, its extraction and the efficiency row, and
 signoff/dashu.toml judges every row of the specification on the whole
-circuit with the extracted bridge.
+circuit with the extracted bridge, the model, the sequencer's logic bench and
+its stock flow.
 
 ## Commands
 
-Set up (Debian; gnuplot is needed only by `make demo` and xvfb only by
-`make layout-png`):
+Set up (Debian; gnuplot is needed only by `make demo` and `make datasheet`,
+and xvfb only by `make layout-png`):
 
-    apt-get install -y tcl make gnuplot-nox xvfb
+    apt-get install -y tcl tcllib make gnuplot-nox xvfb
 
 Run the tests and the whole sign-off, as CI does:
 
@@ -168,34 +204,47 @@ Other targets:
 | `make layout` | draws dashu_bridge into build/layout with Magic |
 | `make extracted` | extracts it with `signoff extract` and merges the parallel fingers into build/merged |
 | `make layout-png` | writes doc/dashu_bridge_layout.png (needs Debian's xvfb) |
+| `make cells` | an Icarus copy of the kit's cell models, without their specify blocks |
+| `make cosim` | the sequencer compiled for d_cosim, one copy and four |
+| `make sequencer` | the sequencer synthesised onto the kit's cells and its transistor netlist |
+| `make logic` | the sequencer's Icarus testbench and reset test |
+| `make flow` | the sequencer through the stock OpenROAD flow (build/flow); `make flow-png` draws it |
+| `make sequencer-power CORNER=tt` | the sequencer's supply power in a burst, outside CI |
 | `make demo` | runs the burst bench at tt and writes doc/burst_tt.png (needs gnuplot) |
+| `make model-plot` | the model bench at tt and doc/model_train_tt.png |
+| `make datasheet-schematic`, `make datasheet` | the power bench with the schematic bridge at each corner, then doc/datasheet.rst and its plots from build/signoff |
 | `make settle CORNER=tt` | the power bench from the ideal state with 30 settling cycles, the reference for its own start |
 | `make crossings` | each block's shortest bench at the 14 crossings, then doc/crossings.rst; outside CI |
 | `make shunt UNITS=141` | writes ip/dashu_shunt_cap.spice |
 
-The tools `signoff`, `ngspice`, `magic` and the IHP SG13G2 kit under
-`$PDK_ROOT` come with the machine image and are not installed by CI.
+The tools `signoff`, `ngspice` (with its Icarus library for d_cosim),
+`magic`, `iverilog`, `yosys`, `openroad`, `klayout`, the stock flow under
+`$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT` come with the machine
+image and are not installed by CI, which checks that they are there.
 
 ## Run table
 
 Every bench steps at most 0.5 ns and runs one ngspice thread. Minutes per
-run are wall-clock times of single runs in run drawn-2, where two runs share
-two cores, taken from each run folder's files. The power bench runs the
+run are wall-clock times of single runs in run seq-8, where eight runs share
+eight cores, taken from each run folder's files. The power bench runs the
 bridge as its merged extraction.
 
 | Bench | Steps | Simulated | Runs per CI | Minutes per run |
 |---|---|---|---|---|
-| power | pre-run of five cycles from the stated state, then three settling and four measured from the fitted one | 5.1 + 7.2 us | 48 in dashu.toml (4 corners at their own vhv and at 3.0 V, 20 mismatch samples each at tt and ss_hot), 4 in dashu_bridge.toml, 4 for fault_shunt_units | 0.62 (at most 0.78) |
-| wake | 4 cases: `out` held high and low, `en` just after and just before a clock edge | 4 × 3 us | 4, and 4 for fault_startup_cut | 0.47 |
-| burst | whole circuit from `en`, about 32 carrier cycles | 34 us | 4 | 1.6 |
-| powerdown | 7 cases: `en` low, and vdd lost with vhv held, each with the phases frozen in P, the park and a dead quarter, and vhv with no vdd | 7 × 5 us | 4 (at 85 C) | 1.2 |
-| startup | fast and slow vhv ramps together | 14.5 us | 4 | 0.47 |
+| power | pre-run of five cycles from the stated state, then three settling and four measured from the fitted one | 5.1 + 7.2 us | 48 in dashu.toml (4 corners at their own vhv and at 3.0 V, 20 mismatch samples each at tt and ss_hot), 4 in dashu_bridge.toml, 4 for fault_shunt_units | 0.56 (at most 0.60) |
+| wake | 4 cases in one transient: `out` held high and low, `en` just after and just before a clock edge, four co-simulated sequencers | 3 us | 4, and 4 for fault_startup_cut | 0.69 |
+| burst | whole circuit from `en` with the co-simulated sequencer, about 32 carrier cycles | 34 us | 4 | 1.95 |
+| powerdown | command: 7 core cases (`en` low, and vdd lost with vhv held, phases frozen in P, the park and a dead quarter, and vhv with no vdd), then the transistor-level sequencer reset with `en` low, clock running and stopped | 7 × 5 us + 2 × 1.32 us | 4 (at 85 C), and 4 for fault_clock_gate | 2.64 |
+| startup | fast and slow vhv ramps together | 14.5 us | 4 | 0.30 |
+| model | command: switch, array and drive decks, the model's steady state and 1 kHz train in Icarus, and the transistor power run | | 4, and 4 for fault_shunt_units_model | 1.94 |
+| logic | command: Icarus testbench and reset test on the RTL and the synthesised netlist | | 1 | 0.15 |
+| flow | command: the stock OpenROAD flow on the sequencer | | 1 | 1.20 |
 
-The whole `.ci/run` in a clean clone (drawing, extraction, unit tests and
-both configurations with their three faults) took 8 min 16 s on 8 cores
-(run drawn-8) and 27 min 16 s on 2 cores with `taskset -c 0,1` (run
-drawn-2), about 53 core-minutes, and both gave the same figures. The plan's
-budget of 2.5 min a power run and 8 min a burst run holds with room.
+The whole `.ci/run` in a clean clone (drawing, extraction, synthesis, unit
+tests and both configurations with their five faults) took 14 min 52 s on
+8 cores (run seq-8, 84 core-minutes) and @SEQ2@ on 2 cores with
+`taskset -c 0,1` (run seq-2). The plan's budget of 2.5 min a power run and
+8 min a burst run holds with room.
 
 ## Runs
 
@@ -203,13 +252,17 @@ Every run named in this README and in doc/ was made on 22 December 2026.
 
 | Run | Command |
 |---|---|
-| drawn-8 | `bash .ci/run` in a clean clone with an empty HOME, 8 cores |
-| drawn-2 | the same under `taskset -c 0,1` |
+| seq-8 | `bash .ci/run` in a clean clone with an empty environment and HOME, 8 cores |
+| seq-2 | the same under `taskset -c 0,1` |
+| pd-seq-1, pd-seq-2, pd-seq-3 | `signoff sim signoff/dashu.toml powerdown --corner ff_hot` with the first sequencer, the down-counting one, and the down-counting one mapped for low leakage |
+| seqpower-tt, seqpower-ss_hot | `make sequencer-power CORNER=tt` and `CORNER=ss_hot`, with the first sequencer |
+| datasheet-schematic | `make datasheet-schematic` |
+| drawn-8, drawn-2 | `bash .ci/run` before the sequencer and the model, 8 and 2 cores |
 | bench-final | `signoff sim signoff/dashu.toml power --corner tt` and `ss_hot`, `--samples 0` |
 | schematic-final | the same with `--schematic` |
 | settle-final | `make settle CORNER=tt` and `CORNER=ss_hot` |
 | crossings, crossings-final | `make crossings`, before and after the wake bench's hold and the reference rework |
-| demo-drawn | `make demo` |
+| demo-drawn | `make demo`, before the sequencer was co-simulated |
 | merged-tt, fingers-tt | `signoff sim signoff/dashu_bridge.toml power --corner tt --samples 0`, on the merged extraction and on Magic's netlist of single fingers, before the reference rework |
 | r13-corners | the power bench and its 30-cycle variant (as `make settle`) at ss_cold and ff_hot, `--samples 0`, schematic bridge, before the reference rework |
 | r14 | the power bench in copies with one load value changed (Cm 275, 280, 290, 295 pF, Rm 30.5 and 33 Ω, C0 1.36 and 1.42 nF), `signoff sim` at tt and ss_hot, schematic bridge, before the reference rework |
@@ -220,14 +273,16 @@ Every run named in this README and in doc/ was made on 22 December 2026.
 
 | Path | Contents |
 |---|---|
-| ip/ | one subcircuit a block, and `dashu_core`, the hierarchy |
+| ip/ | one subcircuit a block, `dashu_core` (the hierarchy) and the sequencer's RTL |
 | layout/ | the Magic script of dashu_bridge, its picture script and the finger merge |
-| benches/ | ngspice decks, the bench fixture, the sequencer's sources and the transducer model |
-| scripts/ | Tcl measurement post scripts, the shunt array generator, the plot and the crossings table |
-| tests/ | tcltest known-answer cases of the measurements with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| model/ | the real-number model of the core and its load |
+| flow/ | the stock flow's configuration, constraints and hooks for the sequencer, and its script |
+| benches/ | ngspice decks, the bench fixture, the co-simulation wrapper, the transducer model, the model's characterisation decks and the sequencer's Icarus benches (benches/logic/) |
+| scripts/ | Tcl measurement post scripts and command benches, synthesis, the shunt array generator, the datasheet generator and plots, the crossings table |
+| tests/ | tcltest known-answer cases of the measurements and the model with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | both configurations, copies of the locked limits and the pending list |
 | crossings/ | the crossings configuration, kept out of signoff/ so that CI does not run it |
-| doc/ | the design review, the design failures, the crossings table and the plots |
+| doc/ | the datasheet and its template, the design review, the design failures, the crossings table and the plots |
 
 The block benches `benches/driver.sp`, `benches/shifter.sp` and
 `benches/bias.sp` are run by hand and not in CI.
