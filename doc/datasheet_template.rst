@@ -104,9 +104,9 @@ Operating conditions
 The load is the transducer's Van Dyke model: static capacitance 1.388 nF,
 motional branch 31.88 ohm, 100 uH and 286 pF, and a third-harmonic branch
 with 95.64 ohm, 100 uH and 31.78 pF. The shunt array is sized for exactly
-this load. The tuning rests on the motional capacitance: in simulation a
-motional capacitance 2% low raised the turn-on voltage to 9.3% of vhv and 4%
-low to 21.6%, so the transducer's tolerance must be held to about 2% until a
+this load. The tuning rests on the motional capacitance: in simulation at tt
+a motional capacitance 2% low raised the turn-on voltage to 9.3% of vhv and
+4% low to 21.6% (run r14 in the README), so the transducer's tolerance must be held to about 2% until a
 duty-ratio trim exists.
 
 Corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, 0 C), ss_hot
