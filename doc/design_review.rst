@@ -88,7 +88,7 @@ corner the row names. Runs named here are listed in the README.
        extraction of the bridge (L2).
      - README run table with the measured times. The whole ``.ci/run``,
        both configurations with five faults, the model, the logic bench and
-       the stock flow, took 14 min 52 s on 8 cores (run seq-8) and @SEQ2@
+       the stock flow, took 14 min 52 s on 8 cores (run seq-8) and 47 min 42 s
        on 2 cores with taskset (run seq-2).
    * - R8
      - Every on HV gate sees 3.6 V at vhv = 3.6 V.

@@ -242,8 +242,8 @@ bridge as its merged extraction.
 
 The whole `.ci/run` in a clean clone (drawing, extraction, synthesis, unit
 tests and both configurations with their five faults) took 14 min 52 s on
-8 cores (run seq-8, 84 core-minutes) and @SEQ2@ on 2 cores with
-`taskset -c 0,1` (run seq-2). The plan's budget of 2.5 min a power run and
+8 cores (run seq-8, 84 core-minutes) and 47 min 42 s on 2 cores with
+`taskset -c 0,1` (run seq-2), and both gave the same figures. The plan's budget of 2.5 min a power run and
 8 min a burst run holds with room.
 
 ## Runs
