@@ -14,7 +14,7 @@ unit:
 	tclsh tests/model.test
 
 # every configuration in signoff/, the drawn bridge first
-signoff: extracted cosim sequencer
+signoff: extracted cosim flow sequencer
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/dashu_bridge.toml
@@ -93,7 +93,7 @@ build/cells/sg13g2_cells.v: scripts/cell_models.tcl
 
 # the sequencer compiled for co-simulation: one copy for the burst bench and
 # four for the wake bench's cases, since d_cosim runs one Icarus a process
-COSIM_SOURCES := benches/sequencer_cosim.sv ip/dashu_sequencer.sv build/cells/sg13g2_cells.v
+COSIM_SOURCES := benches/sequencer_cosim.sv ip/dashu_sequencer.sv
 
 .PHONY: cosim
 cosim: build/cosim/sequencer_1.vvp build/cosim/sequencer_4.vvp
@@ -104,9 +104,14 @@ build/cosim/sequencer_%.vvp: $(COSIM_SOURCES)
 
 # the sequencer through the stock OpenROAD flow (build/flow), and a picture of
 # the routed block in doc/, outside CI
+ROUTED := build/flow/results/ihp-sg13g2/dashu_sequencer/base/6_final.v
+
 .PHONY: flow flow-png
-flow:
+flow: $(ROUTED)
+
+$(ROUTED): ip/dashu_sequencer.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
 	tclsh flow/run.tcl
+	test -s $@
 
 flow-png: flow
 	QT_QPA_PLATFORM=offscreen openroad -no_init -exit flow/layout_png.tcl
@@ -121,20 +126,15 @@ sequencer-power: sequencer
 	printf '%s\n' '[[bench]]' 'name = "sequencer_power"' 'deck = "benches/sequencer_power.sp"' >> build/sequencer_power/seqpower_$(CORNER).toml
 	signoff sim build/sequencer_power/seqpower_$(CORNER).toml sequencer_power --corner $(CORNER)
 
-# sequencer: gate-level netlist on the kit's cells (scripts/synth_sequencer.tcl
-# writes its log and cell count beside it), its transistor netlist, and the
+# sequencer: the routed netlist on the kit's transistor-level cells, and the
 # Icarus benches
 SEQUENCER := build/sequencer/dashu_sequencer
 SEQUENCER_SPICE ?= $(SEQUENCER).spice
 
 .PHONY: sequencer logic sequencer-tran
-sequencer: $(SEQUENCER).v $(SEQUENCER).spice
+sequencer: $(SEQUENCER).spice
 
-$(SEQUENCER).v: ip/dashu_sequencer.sv scripts/synth_sequencer.tcl
-	mkdir -p build/sequencer
-	yosys -q -l build/sequencer/synth.log -c scripts/synth_sequencer.tcl
-
-$(SEQUENCER).spice: $(SEQUENCER).v scripts/sequencer_spice.tcl
+$(SEQUENCER).spice: $(ROUTED) scripts/sequencer_spice.tcl
 	tclsh scripts/sequencer_spice.tcl $< $@
 
 logic:

@@ -1,9 +1,9 @@
 Dashu powerdown bench, sequencer part: its idle share with the clock running and stopped
 *
-* The sequencer runs as its synthesised netlist on the kit's transistor-level
+* The sequencer runs as its routed netlist on the kit's transistor-level
 * cells, from its own vdd source, and drives the core through the fixture's
-* buffers. It is reset with the enable low, so it holds the park request and
-* gates its clock, and the clock then either runs at 3.928 MHz or stays low.
+* buffers. It is reset with the enable low, so it holds the park request, and
+* the clock then either runs at 3.928 MHz or stays low.
 
 .param tclk={1/3.928meg}
 .param clock_on=1
@@ -21,15 +21,15 @@ vsup_bench vdd_bench 0 {vdd}
 vclk clk 0 pulse(0 {vdd*clock_on} 50n 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 vrst rst_src 0 pwl(0 0 20n 0 20.5n {vdd})
 xbuf_rst rst_n rst_src vdd_bench 0 sg13g2_buf_1
-ven en 0 0
+ven en_src 0 0
 
 * on 196 and off 786 carrier cycles, tied off
 xtie_high one vdd_seq 0 sg13g2_tiehi
 xtie_low zero vdd_seq 0 sg13g2_tielo
-xsequencer clk rst_n en
+xsequencer clk rst_n en_src
 + zero zero one zero zero zero one one zero zero zero zero
 + zero one zero zero one zero zero zero one one zero zero
-+ pp_src pn_src en_src vdd_seq 0 dashu_sequencer
++ pp_src pn_src vdd_seq 0 dashu_sequencer
 
 .include fixture.spice
 .include ../build/sequencer/dashu_sequencer.spice

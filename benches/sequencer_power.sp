@@ -1,6 +1,6 @@
 Dashu sequencer power in a burst, outside CI
 *
-* The synthesised netlist on the kit's transistor-level cells, reset, woken
+* The routed netlist on the kit's transistor-level cells, reset, woken
 * and bursting continuously at 3.928 MHz, its outputs loaded by kit buffers
 * as the core's inputs are. The mean vdd power over the last four carrier
 * periods is what the power bench leaves out of its total.
@@ -22,10 +22,9 @@ xtie_low zero vdd_seq 0 sg13g2_tielo
 xsequencer clk rst_n en
 + zero zero one zero zero zero one one zero zero zero zero
 + zero zero zero zero zero zero zero zero zero zero zero zero
-+ phase_p phase_n bias_en vdd_seq 0 dashu_sequencer
++ phase_p phase_n vdd_seq 0 dashu_sequencer
 xload_p load_p phase_p vdd_bench 0 sg13g2_buf_1
 xload_n load_n phase_n vdd_bench 0 sg13g2_buf_1
-xload_en load_en bias_en vdd_bench 0 sg13g2_buf_1
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/sequencer/dashu_sequencer.spice

@@ -27,10 +27,10 @@ vrst rst_n 0 pwl(0 0 20n 0 20.5n {vdd})
 aread [clk_after clk_before rst_n en] [clk_after_d clk_before_d rst_n_d en_d] logic_in
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 asequencer [clk_after_d rst_n_d en_d clk_before_d rst_n_d en_d clk_after_d rst_n_d en_d clk_before_d rst_n_d en_d]
-+ [pp1 pn1 en1 pp2 pn2 en2 pp3 pn3 en3 pp4 pn4 en4] sequencer
++ [pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_4.vvp"]
-adrive [pp1 pn1 en1 pp2 pn2 en2 pp3 pn3 en3 pp4 pn4 en4]
-+ [pp_src1 pn_src1 en_src1 pp_src2 pn_src2 en_src2 pp_src3 pn_src3 en_src3 pp_src4 pn_src4 en_src4] logic_out
+adrive [pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4]
++ [pp_src1 pn_src1 pp_src2 pn_src2 pp_src3 pn_src3 pp_src4 pn_src4] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
 
 * one case: kit buffers, core, load at rest, and the switch node held for the
@@ -62,10 +62,10 @@ vsup_hv1 vhv1 0 {vhv}
 vsup_hv2 vhv2 0 {vhv}
 vsup_hv3 vhv3 0 {vhv}
 vsup_hv4 vhv4 0 {vhv}
-xhigh_after en_src1 pp_src1 pn_src1 vhv1 vdd vdd_bench wake_case outlow=0
-xhigh_before en_src2 pp_src2 pn_src2 vhv2 vdd vdd_bench wake_case outlow=0
-xlow_after en_src3 pp_src3 pn_src3 vhv3 vdd vdd_bench wake_case outlow=1
-xlow_before en_src4 pp_src4 pn_src4 vhv4 vdd vdd_bench wake_case outlow=1
+xhigh_after en pp_src1 pn_src1 vhv1 vdd vdd_bench wake_case outlow=0
+xhigh_before en pp_src2 pn_src2 vhv2 vdd vdd_bench wake_case outlow=0
+xlow_after en pp_src3 pn_src3 vhv3 vdd vdd_bench wake_case outlow=1
+xlow_before en pp_src4 pn_src4 vhv4 vdd vdd_bench wake_case outlow=1
 
 .include blocks.spice
 

@@ -35,4 +35,3 @@ export CTS_BUF_DISTANCE = 100
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
 
-export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/preserve.tcl

@@ -22,18 +22,15 @@ set phases [get_ports {phase_p phase_n}]
 set_output_delay -max [expr {0.2 * $clk_period}] -clock clk $phases
 set_output_delay -min 0.0 -clock clk $phases
 
-# rst_n is released asynchronously. The gated flops see no clock edge until
-# en has passed the synchroniser after the release, and the free flops are the
-# synchroniser itself, so recovery keeps a one-period bound and removal is not
-# checked.
+# rst_n is released asynchronously. The sequence flops load their reset
+# values again until en has passed the synchroniser after the release, and
+# the synchroniser's first stage takes an asynchronous input anyway, so
+# recovery keeps a one-period bound and removal is not checked.
 set_input_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports rst_n]
 set_input_delay -min 0.0 -clock clk [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # en is asynchronous. The clock on it only bounds the synchroniser's first
-# stage to one period. bias_en follows en through gates alone, with its own
-# bound.
+# stage to one period.
 set_input_delay 0.0 -clock clk [get_ports en]
-set_output_delay 0.0 -clock clk [get_ports bias_en]
 set_false_path -hold -from [get_ports en]
-set_max_delay 2.0 -from [get_ports en] -to [get_ports bias_en]

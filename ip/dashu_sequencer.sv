@@ -5,9 +5,9 @@
 // park (N held on, phase_n high), and the last quarter of every park is dead,
 // so a dead quarter always lies between the park and a P quarter. We wake into
 // a one-cycle park from the reset state, so P comes five clocks after the first
-// edge that samples en. With en low the sequencer walks back to its reset state
-// and then gates its own clock, so only the synchroniser sees clk. bias_en is
-// en through a buffer and never waits for a clock.
+// edge that samples en. With en low the sequencer walks back to its reset state.
+// Its supply is switched off in power-down, so it needs no clock gate, and the
+// bias enable is buffered outside it.
 
 `timescale 1ns / 1ps
 
@@ -18,8 +18,7 @@ module dashu_sequencer (
     input  logic [11:0] on_cycles,
     input  logic [11:0] off_cycles,
     output logic        phase_p,
-    output logic        phase_n,
-    output logic        bias_en
+    output logic        phase_n
 );
 
   localparam logic [1:0] QUARTER_P = 2'd0;
@@ -27,20 +26,13 @@ module dashu_sequencer (
   localparam logic [1:0] QUARTER_LAST = 2'd3;
 
   logic en_meta, en_sync;
-  logic gclk, clock_enable;
   logic burst, burst_next;
   logic [1:0] quarter, quarter_next;
   logic [11:0] count, count_next;
   logic phase_p_next, phase_n_next;
   logic last_cycle, section_end, on_zero, off_zero;
 
-  // power-down path
-  sg13g2_buf_2 bias_buffer (
-      .X(bias_en),
-      .A(en)
-  );
-
-  // en synchroniser, the only flops on the free clock
+  // en synchroniser
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       en_meta <= 1'b0;
@@ -58,15 +50,6 @@ module dashu_sequencer (
   assign section_end = quarter == QUARTER_LAST && last_cycle;
   assign on_zero = on_cycles == '0;
   assign off_zero = off_cycles == '0;
-
-  // clock gate
-  assign clock_enable = en_sync || !(quarter == 2'd0 && last_cycle && !phase_p);
-
-  sg13g2_lgcp_1 clock_gate (
-      .GCLK(gclk),
-      .CLK (clk),
-      .GATE(clock_enable)
-  );
 
   // next quarter
   always_comb begin
@@ -96,7 +79,7 @@ module dashu_sequencer (
     else phase_n_next = !(quarter_next == QUARTER_LAST && last_cycle && !on_zero);
   end
 
-  always_ff @(posedge gclk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       burst   <= 1'b0;
       quarter <= 2'd0;

@@ -1,4 +1,4 @@
-# Sequencer's Icarus benches on the RTL and on the synthesised netlist
+# Sequencer's Icarus benches on the RTL and on the routed netlist
 #
 # Prints failures and reset_unknowns, which signoff reads as logic.failures
 # and logic.reset_unknowns, each the sum over both netlists. It exits non-zero
@@ -20,13 +20,13 @@ if {[info exists env(SIGNOFF_DIR)]} {
 }
 file mkdir $work
 
-# cell copy and gate-level netlist
-if {[catch {exec make -s cells sequencer >@ stderr 2>@ stderr}]} {
-    fail "make cells sequencer failed"
+# cell copy and the stock flow's routed netlist
+if {[catch {exec make -s cells flow >@ stderr 2>@ stderr}]} {
+    fail "make cells flow failed"
 }
 
 set cells build/cells/sg13g2_cells.v
-set designs [dict create rtl ip/dashu_sequencer.sv gates build/sequencer/dashu_sequencer.v]
+set designs [dict create rtl ip/dashu_sequencer.sv routed build/flow/results/ihp-sg13g2/dashu_sequencer/base/6_final.v]
 set benches [dict create \
     dashu_sequencer_tb failures \
     dashu_sequencer_reset reset_unknowns]

@@ -1,6 +1,6 @@
 # Transistor-level sequencer from its gate-level netlist
 #
-# Reads the netlist that scripts/synth_sequencer.tcl writes and the kit's
+# Reads the routed netlist that flow/run.tcl writes and the kit's
 # standard-cell SPICE, and writes one subcircuit of X instances of the kit's
 # cells, pins in each cell's .subckt order. Bus bits become NAME_INDEX. Any
 # statement, cell, pin or constant that it does not know stops it.
@@ -13,7 +13,7 @@ if {[llength $argv] != 2} {
 lassign $argv netlist output
 set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set top dashu_sequencer
-set ports {clk rst_n en on_cycles[0:11] off_cycles[0:11] phase_p phase_n bias_en}
+set ports {clk rst_n en on_cycles[0:11] off_cycles[0:11] phase_p phase_n}
 set supplies {VDD vdd VSS vss}
 set outputs {X Y Z Q Q_N GCLK L_HI L_LO}
 

@@ -12,7 +12,7 @@ module dashu_sequencer_reset;
   logic en;
   logic [11:0] on_cycles;
   logic [11:0] off_cycles;
-  wire phase_p, phase_n, bias_en;
+  wire phase_p, phase_n;
 
   int unknowns = 0;
   int checks = 0;
@@ -25,8 +25,7 @@ module dashu_sequencer_reset;
       .on_cycles(on_cycles),
       .off_cycles(off_cycles),
       .phase_p(phase_p),
-      .phase_n(phase_n),
-      .bias_en(bias_en)
+      .phase_n(phase_n)
   );
 
   task automatic count_unknown(input string name, input logic value);
@@ -37,11 +36,9 @@ module dashu_sequencer_reset;
     end
   endtask
 
-  // bias_en is judged only while en is driven
   task automatic check_outputs;
     count_unknown("phase_p", phase_p);
     count_unknown("phase_n", phase_n);
-    if (!$isunknown(en)) count_unknown("bias_en", bias_en);
   endtask
 
   task automatic clock(input int count);

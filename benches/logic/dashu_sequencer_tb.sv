@@ -16,7 +16,7 @@ module dashu_sequencer_tb;
   logic en = 1'b0;
   logic [11:0] on_cycles = 12'd0;
   logic [11:0] off_cycles = 12'd0;
-  wire phase_p, phase_n, bias_en;
+  wire phase_p, phase_n;
 
   bit clock_run = 1'b0;
   bit stop_high = 1'b0;
@@ -32,8 +32,7 @@ module dashu_sequencer_tb;
       .on_cycles(on_cycles),
       .off_cycles(off_cycles),
       .phase_p(phase_p),
-      .phase_n(phase_n),
-      .bias_en(bias_en)
+      .phase_n(phase_n)
   );
 
   // clock, stopped low unless stop_high asks for the high level
@@ -50,8 +49,8 @@ module dashu_sequencer_tb;
   task automatic fail(input string what);
     failures++;
     if (failures <= PRINT_LIMIT)
-      $display("FAIL at %0.3f ns, cycle %0d, case %s: %s (phase_p %b, phase_n %b, bias_en %b, en %b, rst_n %b, clk %b)",
-               $realtime, cycle, case_name, what, phase_p, phase_n, bias_en, en, rst_n, clk);
+      $display("FAIL at %0.3f ns, cycle %0d, case %s: %s (phase_p %b, phase_n %b, en %b, rst_n %b, clk %b)",
+               $realtime, cycle, case_name, what, phase_p, phase_n, en, rst_n, clk);
   endtask
 
   // Reference sequence. Each clock edge moves one quarter. The state is
@@ -209,28 +208,6 @@ module dashu_sequencer_tb;
   always @(posedge phase_p) if (armed) fork check_p_rise(); join_none
   always @(posedge phase_n) if (armed) fork check_n_rise(); join_none
 
-  // bias_en follows en at once, with or without a clock
-  task automatic check_bias;
-    #(SETTLE);
-    if (armed && bias_en !== en) fail("bias_en differs from en");
-  endtask
-
-  always @(en or bias_en) fork check_bias(); join_none
-  always @(clk) if (armed && bias_en !== en) fail("bias_en differs from en at a clock edge");
-
-  // The gate is closed from the low phase that follows a clock edge leaving
-  // the sequencer in its reset state with the synchroniser low.
-  bit gate_closed = 1'b0;
-  int gated_edges = 0;
-
-  always @(negedge clk) gate_closed = rst_n === 1'b0 || (mode == IDLE && !sync_second);
-
-  always @(posedge dut.gclk)
-    if (armed && gate_closed) begin
-      gated_edges++;
-      fail("gated clock toggled in the reset state with en low");
-    end
-
   // first P quarter at most 6 clocks after en rises
   real wake_start = 0.0;
   bit wake_pending = 1'b0;
@@ -367,7 +344,6 @@ module dashu_sequencer_tb;
     #5.0 armed = 1'b1;
     #100.0 rst_n = 1'b1;
     clocks(6);
-    if (gated_edges != 0) fail("gated clock ran after power-up");
 
     configure(2, 3, "wake from reset, en after an edge");
     wake_after_edge();

@@ -2,7 +2,7 @@ Dashu sequencer on the kit's cell transistors: phase order and idle current
 *
 * on_cycles 2 and off_cycles 1, en up at 1.05 us and down at 9 us. The idle
 * current from vdd is the mean over whole clock periods, once before en and
-* once after the gate has closed again. Outside CI (make sequencer-tran).
+* once after it has walked back to the park. Outside CI (make sequencer-tran).
 
 .param tclk={1/3.928meg}
 .param ten=1.05u
@@ -27,12 +27,11 @@ xtie_lo lo vdd_bench 0 sg13g2_tielo
 xseq clk rst_n en
 + lo hi lo lo lo lo lo lo lo lo lo lo
 + hi lo lo lo lo lo lo lo lo lo lo lo
-+ phase_p phase_n bias_en vdd 0 dashu_sequencer
++ phase_p phase_n vdd 0 dashu_sequencer
 
 * next stages: a kit inverter on each output
 xload_p load_p phase_p vdd_bench 0 sg13g2_inv_1
 xload_n load_n phase_n vdd_bench 0 sg13g2_inv_1
-xload_b load_b bias_en vdd_bench 0 sg13g2_inv_1
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/sequencer/dashu_sequencer.spice
@@ -40,7 +39,7 @@ xload_b load_b bias_en vdd_bench 0 sg13g2_inv_1
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(phase_p) v(phase_n) v(en) v(bias_en) v(half) i(vsup)
+save v(phase_p) v(phase_n) v(en) v(half) i(vsup)
 tran 0.1n 13.1u 0 0.5n
 
 * edges in order from en: wake dead, two burst cycles, the park, the next P
@@ -63,16 +62,13 @@ let park_dead_clocks = (p_rise_3 - n_fall_4) * 3.928meg
 let period_clocks = (p_rise_3 - p_rise_1) * 3.928meg
 print first_p_clocks burst_end_dead_clocks park_dead_clocks period_clocks
 
-* both phases high, and bias_en against en
+* both phases high
 let both = (v(phase_p) gt v(half)) * (v(phase_n) gt v(half))
 meas tran overlap integ both from=200n to=13.1u
 let overlap_ns = overlap * 1e9
-meas tran bias_down when v(bias_en)=v(half) fall=1
-meas tran en_down when v(en)=v(half) fall=1
-let bias_delay_ns = (bias_down - en_down) * 1e9
-print overlap_ns bias_delay_ns
+print overlap_ns
 
-* idle current over whole clock periods, before en and after the gate closes
+* idle current over whole clock periods, before en and after the walk back
 meas tran ivdd_before avg i(vsup) from=200n to=963.75n
 meas tran ivdd_after avg i(vsup) from=11u to=13.03666u
 let idd_before_na = -ivdd_before * 1e9
