@@ -45,6 +45,16 @@ settle:
 shunt:
 	tclsh scripts/shunt_cap.tcl $(UNITS)
 
+# power bench on a transducer with element values changed by a case file,
+# outside CI: make load-power LOAD=tests/cases/load_rm_low.txt CORNER=tt
+LOAD ?= tests/cases/load_rm_low.txt
+LOAD_FOLDER = build/loads/$(basename $(notdir $(LOAD)))
+
+.PHONY: load-power
+load-power: extracted
+	tclsh scripts/load_variant.tcl $(LOAD) $(LOAD_FOLDER)
+	signoff sim $(LOAD_FOLDER)/variant.toml power --corner $(CORNER) --samples 0
+
 # each block's shortest bench once at the corner crossings, outside CI, then
 # doc/crossings.rst from the run's values. The table is written whatever the
 # verdict, and the target then fails if signoff did.

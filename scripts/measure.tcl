@@ -196,7 +196,9 @@ proc ::measure::mean {times values from to} {
 # Turn-on instants of both switches and the drain-source voltage of each, as
 # a share of the supply in percent. A switch is taken as on once its gate-source
 # voltage passes threshold, which sits at or below the switches' threshold at
-# every corner, so the figure is the voltage the channel first sees.
+# every corner, so the figure is the voltage the channel first sees. The
+# voltage is signed: where the body diode still holds the node past the
+# switch's own rail it is negative, a turn-on with no loss at all.
 # Returns a time-ordered list of {time side percent}, side p or n.
 proc ::measure::turn_on_events {table threshold {from -Inf} {to Inf}} {
     set times [column $table time]
@@ -212,14 +214,35 @@ proc ::measure::turn_on_events {table threshold {from -Inf} {to Inf}} {
     foreach t [crossings $times $pgate $threshold rise $from $to] {
         set s [value_at $times $supply $t]
         set v [value_at $times $out $t]
-        lappend events [list $t p [expr {100.0 * abs($s - $v) / $s}]]
+        lappend events [list $t p [expr {100.0 * ($s - $v) / $s}]]
     }
     foreach t [crossings $times $gn $threshold rise $from $to] {
         set s [value_at $times $supply $t]
         set v [value_at $times $out $t]
-        lappend events [list $t n [expr {100.0 * abs($v) / $s}]]
+        lappend events [list $t n [expr {100.0 * $v / $s}]]
     }
     return [lsort -real -index 0 $events]
+}
+
+# Whether the node has settled at each sample: its slew, taken over the
+# neighbouring samples, at most limit (V/s). Returns a list of 0 and 1.
+proc ::measure::settled {times values limit} {
+    set count [llength $times]
+    if {$count < 3} {
+        error "too few samples to take a slew"
+    }
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set before [expr {max($index - 1, 0)}]
+        set after [expr {min($index + 1, $count - 1)}]
+        set span [expr {[lindex $times $after] - [lindex $times $before]}]
+        if {$span <= 0} {
+            error "time does not advance at sample $index"
+        }
+        set slew [expr {abs([lindex $values $after] - [lindex $values $before]) / $span}]
+        lappend result [expr {$slew <= $limit}]
+    }
+    return $result
 }
 
 # Carrier cycles from turn-on events: each P turn-on with the N turn-on that

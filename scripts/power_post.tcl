@@ -75,17 +75,37 @@ if {[llength $ndelays] == 0} {
 set pdelay [expr {[tcl::mathop::+ {*}$pdelays] / [llength $pdelays]}]
 set ndelay [expr {[tcl::mathop::+ {*}$ndelays] / [llength $ndelays]}]
 
-# On-resistance from the samples where a gate is fully on and the load
-# current is above half its peak in that switch's direction.
+# On-resistance from the samples where a gate is fully on, the node has
+# settled and the load current is above half its settled peak in that
+# switch's direction. A switch that turns on while the body diode holds the
+# node past its rail pulls the node back within a few nanoseconds, and the
+# node capacitance's current then spikes far above the motional peak, so the
+# node's slew (above 2 V/us, ten times the Ron drop's) marks those samples.
 set load [measure::column $table iload]
-set high [measure::peak $load]
-set low [measure::worst $load min]
+set settled [measure::settled $times $out 2e6]
+set on_p {}
+set on_n {}
+foreach t $times i $load s $supply p $gp n $gn still $settled {
+    if {$t < $start || $t > $stop || !$still} {
+        continue
+    }
+    if {$p < 0.1 * $s} {
+        lappend on_p $i
+    } elseif {$n > 0.9 * $s} {
+        lappend on_n $i
+    }
+}
+if {[llength $on_p] == 0 || [llength $on_n] == 0} {
+    error "one of the switches is never fully on with the node settled"
+}
+set high [measure::worst $on_p max]
+set low [measure::worst $on_n min]
 set pdrop 0.0
 set psquare 0.0
 set ndrop 0.0
 set nsquare 0.0
-foreach t $times i $load v $out s $supply p $gp n $gn {
-    if {$t < $start || $t > $stop} {
+foreach t $times i $load v $out s $supply p $gp n $gn still $settled {
+    if {$t < $start || $t > $stop || !$still} {
         continue
     }
     if {$p < 0.1 * $s && $i > 0.5 * $high} {

@@ -132,6 +132,13 @@ test power-post-2 "turn-on voltage per side, on-resistance per side and skew sig
         [near [dict get $f ron_n_ohm] 1.5 0.02] [near [dict get $f skew_ns] 5.0 0.05]
 } -result {1 1 1 1 1 1}
 
+test power-post-diode "body diode before turn-on: negative turn-on voltages, Ron through the spike" -body {
+    set f [figures power_post.tcl [file join $cases power_diode.dat]]
+    list [near [dict get $f vds_on_p_pct] -7.0 0.1] [near [dict get $f vds_on_n_pct] -4.0 0.1] \
+        [near [dict get $f vds_on_pct] -4.0 0.1] [near [dict get $f ron_p_ohm] 2.0 0.02] \
+        [near [dict get $f ron_n_ohm] 1.5 0.02] [near [dict get $f efficiency_pct] 90.0 0.05]
+} -result {1 1 1 1 1 1}
+
 test power-post-3 "a run whose turn-on voltage still moves fails" -body {
     fails power_post.tcl [file join $cases power_drift.dat]
 } -result 1

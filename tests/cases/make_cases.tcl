@@ -113,6 +113,61 @@ power_case power_offset.dat [expr {-acos(0.9)}] [expr {acos(-0.95)}] 25e-9 20e-9
 # a run that has not settled.
 power_case power_drift.dat 0 $pi 20e-9 20e-9 0 0 0.01
 
+# power_diode: a node that swings past each rail in the dead quarter and is
+# held there by the body diode, 7% of the supply above vhv before the P
+# turn-on and 4% below ground before the N turn-on. Each switch then pulls
+# the node back to its rail in 2 ns, with a spike of three times the
+# motional peak in the load current, and conducts with on-resistances of
+# 2 ohm (P) and 1.5 ohm (N).
+proc power_diode_case {name over under pron nron} {
+    global pi supply resistance period omega
+    set current [expr {$supply / ($pi * $resistance)}]
+    set pout [expr {0.5 * $current * $current * $resistance}]
+    set ramp 2e-9
+    set crossing [expr {$ramp * 0.5 / $supply}]
+    set quarter [expr {$period / 4}]
+    set high [expr {$supply * (1 + $over)}]
+    set low [expr {-$supply * $under}]
+    set rows {}
+    set steps 2000
+    for {set index 0} {$index <= 6 * $steps} {incr index} {
+        set t [expr {$index * $period / $steps}]
+        set phase [expr {fmod($t, $period) / $period}]
+        set i [expr {$current * sin($omega * $t)}]
+        set spike 0.0
+        if {$phase < 0.25} {
+            set v [expr {$supply - $pron * $i}]
+            set pull [expr {$phase * $period}]
+            if {$pull < $ramp} {
+                set v [expr {$high + ($v - $high) * $pull / $ramp}]
+                set spike [expr {3.0 * $current}]
+            }
+        } elseif {$phase < 0.5} {
+            set x [expr {($phase - 0.25) / 0.2}]
+            set v [expr {$supply + ($low - $supply) * min($x, 1.0)}]
+        } elseif {$phase < 0.75} {
+            set v [expr {-$nron * $i}]
+            set pull [expr {($phase - 0.5) * $period}]
+            if {$pull < $ramp} {
+                set v [expr {$low + ($v - $low) * $pull / $ramp}]
+                set spike [expr {-3.0 * $current}]
+            }
+        } else {
+            set x [expr {($phase - 0.75) / 0.2}]
+            set v [expr {$low + ($high - $low) * min($x, 1.0)}]
+        }
+        set gp [expr {$supply - [pulse $t [expr {-$crossing}] [expr {$quarter - $crossing}] $supply $period]}]
+        set gn [pulse $t [expr {$period / 2 - $crossing}] [expr {$period / 2 + $quarter - $crossing}] $supply $period]
+        set phase_p [pulse $t [expr {-$crossing - 20e-9}] [expr {$quarter - $crossing - 20e-9}] 1.2 $period]
+        set phase_n [pulse $t [expr {$period / 2 - $crossing - 20e-9}] [expr {$period / 2 + $quarter - $crossing - 20e-9}] 1.2 $period]
+        lappend rows [list $t $phase_p $phase_n $v $gp $gn $supply [expr {$pout / 0.9}] \
+            [expr {$resistance * $i}] $i [expr {$i + $spike}]]
+    }
+    write_table $name {time phase_p phase_n out gp gn vhv psupply vrm irm iload} $rows
+}
+
+power_diode_case power_diode.dat 0.07 0.04 2.0 1.5
+
 # Burst bench case
 #
 # The enable rises at 0.3 us. Twelve cycles start at 1 us; each is listed by

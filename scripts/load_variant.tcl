@@ -1,0 +1,99 @@
+# Power bench on a transducer with some element values changed, outside CI
+#
+# Usage: tclsh scripts/load_variant.tcl CASE.txt FOLDER
+# CASE.txt holds lines "element value" (c0, rm, lm, cm, r3, l3, c3) and
+# # comments. FOLDER gets the transducer with those values, copies of the
+# power deck and its fixture that include it, and variant.toml, the sign-off
+# configuration that runs them with `signoff sim`.
+source [file join [file dirname [info script]] model_measure.tcl]
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: load_variant.tcl CASE.txt FOLDER"
+    exit 2
+}
+lassign $argv case folder
+set root [file dirname [file dirname [file normalize [info script]]]]
+set benches [file join $root benches]
+
+proc read_text {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# changed values
+set changes [dict create]
+foreach line [split [read_text $case] \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} {
+        continue
+    }
+    set fields [regexp -all -inline {\S+} $line]
+    set name [string tolower [lindex $fields 0]]
+    if {[llength $fields] != 2 || $name ni {c0 rm lm cm r3 l3 c3}} {
+        error "$case: '$line' is not an element of the transducer and one value"
+    }
+    model::spice_number [lindex $fields 1]
+    dict set changes $name [lindex $fields 1]
+}
+if {[dict size $changes] == 0} {
+    error "$case changes no element"
+}
+
+# the transducer with the changed values
+set lines {}
+set changed {}
+foreach line [split [read_text [file join $benches transducer.spice]] \n] {
+    set fields [regexp -all -inline {\S+} $line]
+    set name [string tolower [lindex $fields 0]]
+    if {[dict exists $changes $name]} {
+        set line [join [lreplace $fields 3 3 [dict get $changes $name]] " "]
+        lappend changed $name
+    }
+    lappend lines $line
+}
+foreach name [dict keys $changes] {
+    if {$name ni $changed} {
+        error "the transducer has no element $name"
+    }
+}
+file mkdir $folder
+write_text [file join $folder transducer.spice] [join $lines \n]
+
+# deck copies: the blocks are included from the project, the load from here
+set ip [file join $root ip]
+set text [read_text [file join $benches blocks.spice]]
+set text [string map [list ../ip/ $ip/] $text]
+write_text [file join $folder blocks.spice] $text
+file copy -force [file join $benches fixture.spice] [file join $benches power.sp] $folder
+foreach {path pattern} [list [file join $folder blocks.spice] {(?n)^\.include transducer\.spice$} \
+        [file join $folder fixture.spice] {(?n)^\.include blocks\.spice$} \
+        [file join $folder power.sp] {(?n)^\.include fixture\.spice$}] {
+    if {![regexp $pattern [read_text $path]]} {
+        error "[file tail $path] no longer has the include that the copy relies on"
+    }
+}
+
+# configuration: the sign-off's, with the power bench alone. The turn-on
+# voltage is negative where the body diode holds the node past its rail.
+set config [read_text [file join $root signoff dashu.toml]]
+set bench [string first {[[bench]]} $config]
+if {$bench < 0} {
+    error "signoff/dashu.toml has no bench"
+}
+set relative [string range [file normalize $folder] [string length $root/] end]
+write_text [file join $folder variant.toml] [string cat [string range $config 0 [expr {$bench - 1}]] \
+    "\[\[bench\]\]\nname = \"power\"\ndeck = \"$relative/power.sp\"\n" \
+    "post = \"tclsh scripts/power_post.tcl\"\n" \
+    "as_printed = \[\"vds_on_pct\", \"vds_on_p_pct\", \"vds_on_n_pct\"\]\n"]
+puts "[file tail $case]: [join [lmap {name value} $changes {format {%s %s} $name $value}] {, }] in $folder"
