@@ -12,3 +12,4 @@
 .include ../ip/dashu_enable_shifter.spice
 .include ../ip/dashu_bias.spice
 .include ../ip/dashu_shunt_cap.spice
+.include ../ip/dashu_power_switch.spice

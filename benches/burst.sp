@@ -1,9 +1,12 @@
 Dashu burst bench: the whole circuit from enable, with the sequencer co-simulated
 *
-* Everything starts at rest with the enable low and the sequencer in its
-* reset state, which requests the park. The run ends after about thirty
-* carrier cycles of the first burst; scripts/burst_post.tcl counts the
-* zero-voltage cycles among the last eight and times the first one.
+* Everything starts at rest with the enable low, the sequencer unpowered and
+* in its reset state, which requests the park. After about thirty carrier
+* cycles of the first burst rst_n is pulsed low late in a P quarter, at
+* nearly the full motional current, and the run ends 0.5 us later with the
+* bridge parked. scripts/burst_post.tcl counts the zero-voltage cycles among
+* the last eight before the reset, times the first one, and checks the
+* switch node and both gates after the reset.
 
 .param ten=0.2u
 .param after=1
@@ -17,7 +20,12 @@ vsup_dd vdd 0 {vdd}
 vsup_bench vdd_bench 0 {vdd}
 
 .include cosim.spice
-.include fixture.spice
+.include macro.spice
+
+* rst_n low for 50 ns at 0.8 of the P quarter that starts on the clock edge
+* 134 edges after the one just before ten
+.param reset_at={ten - 1n + 134.8*tclk}
+.param reset_width=50n
 
 .options method=gear reltol=1e-4
 
@@ -26,15 +34,17 @@ vsup_bench vdd_bench 0 {vdd}
 .ic v(xcore.phase_p_hv)=0 v(xcore.xshift_p.out_bar)=0 v(xcore.phase_n_hv)=0 v(xcore.xshift_n.out_bar)=0
 .control
 set num_threads=1
-save bias_en out xcore.xbridge.gp xcore.xbridge.gn vhv i(v.xload.vim)
-tran 0.1n 34u 0 0.5n
-let en = v(bias_en)
+save en rst_n phase_p out xcore.xbridge.gp xcore.xbridge.gn vhv i(v.xload.vim)
+tran 0.1n 35u 0 0.5n
+let en = v(en)
+let rst = v(rst_n)
+let phase = v(phase_p)
 let gp = v(xcore.xbridge.gp)
 let gn = v(xcore.xbridge.gn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 let irm = i(v.xload.vim)
-wrdata burst.dat en out gp gn vhv irm
+wrdata burst.dat en out gp gn vhv irm rst phase
 .endc
 .end

@@ -1,20 +1,23 @@
 * Sequencer co-simulated in Icarus, clocked from a source with real edges
 *
 * The deck sets ten (enable time) and after (1 when the enable comes 1 ns
-* after a clock edge, 0 when 1 ns before one). The phases drive pp_src and
-* pn_src, and the enable en_src, which the fixture's kit buffers take to the
-* core.
+* after a clock edge, 0 when 1 ns before one). The sequencer takes its reset
+* from the power switch's rst_seq_n, and its phases drive pp_src and pn_src,
+* the inputs of the fixture's output cells on vdd_seq.
 .param tclk={1/3.928meg}
 .param tedge={ten + 1n - 2n*after}
 .param clock_delay={tedge - tclk*floor(tedge/tclk)}
 vclk clk 0 pulse(0 {vdd} {clock_delay - 0.25n} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 ven en_src 0 pwl(0 0 {ten} 0 {ten + 0.5n} {vdd})
-vrst rst_n 0 pwl(0 0 20n 0 20.5n {vdd})
 
-aread [clk rst_n en_src] [clk_d rst_n_d en_d] logic_in
+* The routed block's capacitance on vdd_seq: the largest of its charge on a
+* supply ramp over the four corners, 1.51 to 1.71 pF.
+xsequencer_supply vdd_seq 0 cparasitic c=1.71p
+
+aread [clk rst_seq_n en] [clk_d rst_d en_d] logic_in
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 
-asequencer [clk_d rst_n_d en_d] [phase_p_d phase_n_d] sequencer
+asequencer [clk_d rst_d en_d] [phase_p_d phase_n_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer_1.vvp"]
 
 adrive [phase_p_d phase_n_d] [pp_src pn_src] logic_out

@@ -8,14 +8,15 @@ Dashu sequencer power switch: release, header drop, leakage and isolation
 * phase_p.
 .param cseq=2.1p
 .param ten=200n
-.param tload=400n
-.param tglitch=750n
-.param toff=900n
-.param tramp=1000n
+.param tload=600n
+.param trst=750n
+.param tglitch=850n
+.param toff=1000n
+.param tramp=1100n
 
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten + 0.5n} {vdd} {toff} {vdd} {toff + 0.5n} 0 {tramp} 0 {tramp + 0.5n} {vdd})
-vrst rst_n 0 pwl(0 {vdd} 600n {vdd} 600.5n 0 650n 0 650.5n {vdd})
+vrst rst_n 0 pwl(0 {vdd} {trst} {vdd} {trst + 0.5n} 0 {trst + 50n} 0 {trst + 50.5n} {vdd})
 vphase_p phase_p_seq 0 {vdd}
 vphase_n phase_n_seq 0 0
 
@@ -38,7 +39,7 @@ bramp vdd_seq 0 i = time > tramp ? v(vdd_seq)/(30 + 0.5e9*(time - tramp)) : 0
 .control
 set num_threads=1
 save en rst_n bias_en vdd_seq rst_seq_n phase_p phase_n vdd i(vdd)
-tran 0.05n 1.6u 0 0.5n
+tran 0.05n 1.7u 0 0.5n
 
 let half = 0.5*v(vdd)[0]
 let good = 0.9*v(vdd)[0]
@@ -49,7 +50,7 @@ meas tran release_s trig v(en) val=$&half rise=1 targ v(rst_seq_n) val=$&half ri
 meas tran open_s trig v(en) val=$&half rise=1 targ v(phase_p) val=$&half rise=1
 meas tran release_supply find v(vdd_seq) when v(rst_seq_n)=$&half rise=1
 meas tran open_supply find v(vdd_seq) when v(phase_p)=$&half rise=1
-meas tran inrush min i(vdd) from=200n to=350n
+meas tran inrush min i(vdd) from=200n to=400n
 let supply_ns = supply_s*1e9
 let release_ns = release_s*1e9
 let open_ns = open_s*1e9
@@ -72,23 +73,29 @@ echo "bias_rise_ns = $&bias_rise_ns"
 echo "bias_fall_ns = $&bias_fall_ns"
 
 * header drop at 2 mA
-meas tran loaded avg v(vdd_seq) from=480n to=500n
+meas tran loaded avg v(vdd_seq) from=680n to=700n
 let drop_mv = (v(vdd)[0] - loaded)*1e3
 echo "drop_mv = $&drop_mv"
 
 * rst_n in a burst: the release follows it, the isolation does not
 meas tran follow_s trig v(rst_n) val=$&half fall=1 targ v(rst_seq_n) val=$&half fall=1
-meas tran held_p min v(phase_p) from=600n to=660n
+meas tran held_p min v(phase_p) from=750n to=810n
 let reset_follow_ns = follow_s*1e9
 let reset_isolation_v = v(vdd)[0] - held_p
+if reset_isolation_v < 0
+  let reset_isolation_v = 0
+end
 echo "reset_follow_ns = $&reset_follow_ns"
 echo "reset_isolation_v = $&reset_isolation_v"
 
 * a glitch on vdd_seq does not release the flops twice
-meas tran glitch_low min v(vdd_seq) from=750n to=800n
-meas tran glitch_release min v(rst_seq_n) from=750n to=850n
+meas tran glitch_low min v(vdd_seq) from=850n to=900n
+meas tran glitch_release min v(rst_seq_n) from=850n to=950n
 let glitch_supply_pct = 100*glitch_low/v(vdd)[0]
 let glitch_release_v = v(vdd)[0] - glitch_release
+if glitch_release_v < 0
+  let glitch_release_v = 0
+end
 echo "glitch_supply_pct = $&glitch_supply_pct"
 echo "glitch_release_v = $&glitch_release_v"
 
@@ -100,13 +107,17 @@ let reset_fall_ns = drop_rst_s*1e9
 echo "close_ns = $&close_ns"
 echo "reset_fall_ns = $&reset_fall_ns"
 
-* leakage in power-down, from the vdd pin, en low from the start
+* leakage in power-down, from the vdd pin, en low from the start, and the
+* current once awake with no load
 meas tran idle avg i(vdd) from=100n to=200n
+meas tran awake avg i(vdd) from=550n to=600n
 let leakage_na = -idle*1e9
+let awake_na = -awake*1e9
 echo "leakage_na = $&leakage_na"
+echo "awake_na = $&awake_na"
 
 * comparator's trip point on a slow climb of vdd_seq
-meas tran trip find v(vdd_seq) when v(rst_seq_n)=$&half rise=1 from=1000n
+meas tran trip find v(vdd_seq) when v(rst_seq_n)=$&half rise=1 from=1100n
 let trip_pct = 100*trip/v(vdd)[0]
 echo "trip_pct = $&trip_pct"
 .endc

@@ -3,8 +3,10 @@ Dashu powerdown bench: idle current of the core from both supplies
 * Each case starts at rest with the phases frozen in one quarter (P on, N on
 * as in the park, or dead) and then either drops the enable at 0.5 us or
 * lets vdd fall over 1 us from 0.5 us with vhv held. The last case has vhv
-* with no vdd at all, as at power-up. The sequencer's share comes from
-* powerdown_sequencer.sp, and scripts/powerdown_bench.tcl runs both.
+* with no vdd at all, as at power-up. The phases reach the core through the
+* power switch, whose own current is part of the sequencer's share and is
+* taken out here; that share comes from powerdown_sequencer.sp, and
+* scripts/powerdown_bench.tcl runs both.
 
 .param pfreeze=1
 .param nfreeze=0
@@ -23,7 +25,10 @@ ven en_src 0 pwl(0 {vdd} 0.5u {vdd} 0.5005u {vdd*enable_after})
 vpp pp_src 0 {vdd*pfreeze}
 vpn pn_src 0 {vdd*nfreeze}
 
-.include fixture.spice
+.include macro.spice
+
+* the routed sequencer's capacitance on vdd_seq, as in the burst bench
+xsequencer_supply vdd_seq 0 cparasitic c=1.71p
 
 .options method=gear reltol=1e-4
 .control
@@ -31,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save xcore.xbridge.gp xcore.xbridge.gn vhv i(vsup_hv) i(vsup_dd)
+save xcore.xbridge.gp xcore.xbridge.gn vhv i(vsup_hv) i(vsup_dd) i(vswitch)
 set names = ( enable_p enable_park enable_dead vdd_p vdd_park vdd_dead no_vdd )
 set pfreeze = ( 1 0 0 1 0 0 0 )
 set nfreeze = ( 0 1 0 0 1 0 0 )
@@ -49,7 +54,7 @@ foreach index 1 2 3 4 5 6 7
   let gp = v(xcore.xbridge.gp)
   let gn = v(xcore.xbridge.gn)
   let ihv = -i(vsup_hv)
-  let ivdd = -i(vsup_dd)
+  let ivdd = -i(vsup_dd) - i(vswitch)
   wrdata powerdown_$names[$index].dat ihv ivdd gp gn vhv
 end
 .endc

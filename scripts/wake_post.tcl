@@ -9,6 +9,10 @@ set edges {}
 set overlaps {}
 set peaks {}
 set parked {}
+set releases {}
+set supplies {}
+set levels {}
+set released 0
 foreach path $paths {
     set case [file rootname [file tail $path]]
     set table [measure::read_table $path]
@@ -72,6 +76,29 @@ foreach path $paths {
     measure::report ${case}_overlap_ns [expr {1e9 * $overlap}]
     measure::report ${case}_ihv_peak_ma [expr {1e3 * $peak}]
     measure::report ${case}_ihv_before_p_ma [expr {1e3 * $park_peak}]
+    # Release of the sequencer's reset: en to vdd_seq within 10% of vdd and
+    # to rst_seq_n rising, and vdd_seq as a share of vdd at the release. A
+    # bench without the power switch writes no release column.
+    if {[dict exists $table release]} {
+        incr released
+        set supply [measure::column $table supply]
+        set seq [measure::column $table vdd_seq]
+        set release [measure::column $table release]
+        set rail [measure::value_at $times $supply $start]
+        set good [lindex [measure::crossings $times $seq [expr {0.9 * $rail}] rise $start] 0]
+        set up [lindex [measure::crossings $times $release [expr {0.5 * $rail}] rise $start] 0]
+        if {$good eq "" || $up eq ""} {
+            error "$case: vdd_seq never comes within 10% of vdd or rst_seq_n never rises"
+        }
+        set level [expr {100.0 * [measure::value_at $times $seq $up] / [measure::value_at $times $supply $up]}]
+        measure::report ${case}_supply_ns [expr {1e9 * ($good - $start)}]
+        measure::report ${case}_release_ns [expr {1e9 * ($up - $start)}]
+        measure::report ${case}_release_supply_pct $level
+        lappend supplies [expr {$good - $start}]
+        lappend releases [expr {$up - $start}]
+        lappend levels $level
+    }
+
     lappend settles [expr {$settled - $start}]
     lappend finals $final
     lappend edges [expr {$edge - $start}]
@@ -86,3 +113,11 @@ measure::report first_edge_us [expr {1e6 * [measure::worst $edges max]}]
 measure::report overlap_ns [expr {1e9 * [measure::worst $overlaps max]}]
 measure::report ihv_peak_ma [expr {1e3 * [measure::worst $peaks max]}]
 measure::report ihv_before_p_ma [expr {1e3 * [measure::worst $parked max]}]
+if {$released > 0} {
+    if {$released != [llength $paths]} {
+        error "only $released of [llength $paths] cases have the release columns"
+    }
+    measure::report supply_ns [expr {1e9 * [measure::worst $supplies max]}]
+    measure::report release_ns [expr {1e9 * [measure::worst $releases max]}]
+    measure::report release_supply_pct [measure::worst $levels min]
+}

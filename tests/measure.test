@@ -250,6 +250,71 @@ test powerdown-post-4 "a bench folder with no case written fails" -setup {
     file delete -force $empty
 } -result 1
 
+# Wake bench with the power switch: worst supply delay and level from one
+# case, worst release from the other, in both orders.
+foreach {name order} {order-1 {wake_release_a.dat wake_release_b.dat} order-2 {wake_release_b.dat wake_release_a.dat}} {
+    test wake-release-$name "release figures, files in $order" -body {
+        set f [figures wake_post.tcl {*}[lmap file $order {file join $cases $file}]]
+        list [near [dict get $f supply_ns] 46.5 0.05] [near [dict get $f release_ns] 81.0 0.05] \
+            [near [dict get $f release_supply_pct] 96.25 0.05] [near [dict get $f first_edge_us] 1.1 0.002]
+    } -result {1 1 1 1}
+}
+test wake-release-no-supply "a case with the release but without vdd_seq fails" -body {
+    fails wake_post.tcl [file join $cases wake_release_no_supply.dat]
+} -result 1
+test wake-release-never "a release that never comes fails" -body {
+    fails wake_post.tcl [file join $cases wake_release_never.dat]
+} -result 1
+test wake-release-mixed "cases with and without the release columns fail together" -body {
+    fails wake_post.tcl [file join $cases wake_release_a.dat] [file join $cases wake_slow.dat]
+} -result 1
+
+# Burst bench with rst_n pulsed late in a P quarter: the cycles before it
+# only, the overlap at the reset, and the larger excursion past either rail
+# whichever rail it is.
+foreach {name file} {low burst_reset_low.dat high burst_reset_high.dat} {
+    test burst-reset-$name "reset figures, larger excursion past the $name rail" -body {
+        set f [figures burst_post.tcl [file join $cases $file]]
+        list [dict get $f zvs_cycles] [dict get $f cycles_run] [near [dict get $f first_zvs_us] 4.2642 0.002] \
+            [near [dict get $f reset_overlap_ns] 4.667 0.05] [near [dict get $f overlap_ns] 4.667 0.05] \
+            [near [dict get $f reset_excursion_v] 0.45 0.002] [near [dict get $f reset_quarter_pct] 80.0 2.0]
+    } -result {7 11 1 1 1 1 1}
+}
+test burst-reset-outside "a reset outside a P quarter fails" -body {
+    fails burst_post.tcl [file join $cases burst_reset_outside.dat]
+} -result 1
+test burst-reset-none "an rst column that never falls fails" -body {
+    fails burst_post.tcl [file join $cases burst_reset_none.dat]
+} -result 1
+test burst-reset-within "a node within the rails after the reset gives 0, not a negative figure" -body {
+    set f [figures burst_post.tcl [file join $cases burst_late.dat]]
+    dict exists $f reset_excursion_v
+} -result 0
+
+# Powerdown with the clock and count pins and the header case
+foreach {name order} {
+    order-1 {powerdown_a.dat powerdown_b.dat sequencer_running_pins.dat sequencer_stopped_pins.dat header_a.dat}
+    order-2 {header_b.dat sequencer_stopped_pins.dat sequencer_running_pins.dat powerdown_b.dat powerdown_a.dat}
+} {
+    test powerdown-pins-$name "share with the clock's positive part and the inputs, header drop, files in $order" -body {
+        set f [figures powerdown_post.tcl {*}[lmap file $order {file join $cases $file}]]
+        list [near [dict get $f sequencer_ua] 0.2443 0.0005] [near [dict get $f sequencer_clock_ua] 0.03928 0.0005] \
+            [near [dict get $f idd_ua] 5.2443 0.0005] [near [dict get $f header_drop_mv] 30.0 0.01] \
+            [near [dict get $f sequencer_peak_ma] 2.0 0.001] [near [dict get $f sequencer_cap_pf] 1.5 0.01] \
+            [near [dict get $f header_release_ns] 40.0 0.3]
+    } -result {1 1 1 1 1 1 1}
+}
+foreach {name file} {late header_late_release.dat no-p header_no_p.dat no-supply header_no_supply.dat garbled garbled_number.dat} {
+    test powerdown-header-$name "a header case that is $name fails" -body {
+        fails powerdown_post.tcl [file join $cases powerdown_a.dat] [file join $cases sequencer_running_pins.dat] \
+            [file join $cases sequencer_stopped_pins.dat] [file join $cases $file]
+    } -result 1
+}
+test powerdown-header-two "two header cases fail" -body {
+    fails powerdown_post.tcl [file join $cases powerdown_a.dat] [file join $cases sequencer_running_pins.dat] \
+        [file join $cases sequencer_stopped_pins.dat] [file join $cases header_a.dat] [file join $cases header_b.dat]
+} -result 1
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -331,3 +331,207 @@ for {set index 0} {$index <= 1500} {incr index} {
     lappend rows [list [expr {$index * 1e-9}] 1e-7 1e-7 $supply 0.0 $supply]
 }
 write_table sequencer_running_no_share.dat {time ihv ivdd gp gn vhv} $rows
+
+# Wake cases with the power switch's release
+#
+# The enable crosses half supply at 99.5 ns. wake_release_a: vdd_seq ramps
+# from 110 to 150 ns, so it is within 10% of 1.2 V at 146 ns, and rst_seq_n
+# rises through half supply at 148.5 ns, with vdd_seq at 96.25%.
+# wake_release_b: the ramp ends at 130 ns (within 10% at 128 ns) and the
+# release is at 180.5 ns. So the worst supply delay (46.5 ns) and level come
+# from a, the worst release (81 ns) from b.
+proc wake_release_case {name ramp_end release {columns {}}} {
+    global supply
+    set rows {}
+    for {set index 0} {$index <= 3000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        set en [expr {$t < 100e-9 ? 0.0 : 1.2}]
+        set phase [expr {$t < 1.3e-6 ? 0.0 : 1.2}]
+        set iref [expr {$t < 100e-9 ? 0.0 : 5e-6 * (1 - exp(-($t - 100e-9) / 100e-9))}]
+        set out [expr {$t < 1.2e-6 ? $supply : 0.0}]
+        set seq [expr {$t < 110e-9 ? 0.0 : ($t > $ramp_end ? 1.2 : 1.2 * ($t - 110e-9) / ($ramp_end - 110e-9))}]
+        set x [expr {($t - $release) / 1e-9}]
+        set up [expr {$x < -0.5 ? 0.0 : ($x > 0.5 ? 1.2 : 1.2 * ($x + 0.5))}]
+        lappend rows [list $t $en $phase $out $iref $supply 0.0 $supply 1e-6 $up $seq 1.2]
+    }
+    set header {time en phase_p out iref gp gn vhv ihv release vdd_seq supply}
+    if {[llength $columns]} {
+        set keep [lmap column $columns {lsearch $header $column}]
+        set header $columns
+        set rows [lmap row $rows {lmap index $keep {lindex $row $index}}]
+    }
+    write_table $name $header $rows
+}
+wake_release_case wake_release_a.dat 150e-9 148.5e-9
+wake_release_case wake_release_b.dat 130e-9 180.5e-9
+wake_release_case wake_release_no_supply.dat 150e-9 148.5e-9 \
+    {time en phase_p out iref gp gn vhv ihv release supply}
+wake_release_case wake_release_never.dat 150e-9 5e-6
+
+# Burst cases with rst_n pulsed in a P quarter
+#
+# The burst of burst_late.dat, with the reset at 80% of the P quarter of the
+# twelfth cycle, so eleven whole cycles come before it and seven of the last
+# eight count, the first at cycle 4 as before. At the reset the N gate rises
+# at once and the P gate falls back 4 ns later (2 ns ramps on both), so both
+# switches are on for 4.667 ns. The node then rises past vhv and later falls
+# past 0 V, by 0.2 and 0.45 V in burst_reset_low.dat and by 0.45 and 0.2 V in
+# burst_reset_high.dat. burst_reset_outside.dat pulses rst_n in a dead
+# quarter and burst_reset_none.dat never pulses it.
+# Linear interpolation in a list of {time value} points, held past the last.
+proc interpolate {points t} {
+    lassign [lindex $points 0] ta va
+    foreach point [lrange $points 1 end] {
+        lassign $point tb vb
+        if {$t < $tb} {
+            return [expr {$t <= $ta ? $va : $va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+        }
+        lassign $point ta va
+    }
+    return $va
+}
+
+proc burst_reset_case {name where beyond_low beyond_high} {
+    global supply period
+    set quarter [expr {$period / 4}]
+    set ramp 2e-9
+    set crossing [expr {$ramp * 0.5 / $supply}]
+    set percents {{40 35} {25 18} {12 9} {8 6} {5 4} {3 2} {2 2} {2 1} {1 1} {11 1} {1 1} {1 1}}
+    set t0 1e-6
+    set last_p [expr {$t0 + 11 * $period}]
+    if {$where eq "p"} {
+        set reset [expr {$last_p + 0.8 * $quarter}]
+    } elseif {$where eq "dead"} {
+        set reset [expr {$last_p + 1.5 * $quarter}]
+    } else {
+        set reset Inf
+    }
+    set stop [expr {$last_p + $period}]
+    set points [list {0 0.0}]
+    for {set index 0} {$index < 12} {incr index} {
+        lassign [lindex $percents $index] pp np
+        set pt [expr {$t0 + $index * $period}]
+        set nt [expr {$pt + $period / 2}]
+        lappend points [list [expr {$pt + $crossing}] [expr {$supply * (1 - $pp / 100.0)}]] \
+            [list [expr {$pt + $crossing + 20e-9}] $supply] [list [expr {$pt + $quarter}] $supply]
+        if {$nt < $reset} {
+            lappend points [list [expr {$nt + $crossing}] [expr {$supply * $np / 100.0}]] \
+                [list [expr {$nt + $crossing + 20e-9}] 0.0] [list [expr {$nt + $quarter}] 0.0]
+        }
+    }
+    set rows {}
+    set t 0.0
+    while {$t <= $stop} {
+        set fine [expr {abs($t - $reset) < 30e-9}]
+        set en [expr {$t < 0.3e-6 ? 0.0 : ($t < 0.302e-6 ? 1.2 * ($t - 0.3e-6) / 2e-9 : 1.2)}]
+        set rst [expr {$t >= $reset && $t < $reset + 50e-9 ? 0.0 : 1.2}]
+
+        # node: straight lines through the turn-on values of burst_late.dat,
+        # 20 ns from each turn-on to its rail
+        set v [interpolate $points $t]
+        set gp $supply
+        set gn 0.0
+        set phase 0.0
+        for {set index 0} {$index < 12} {incr index} {
+            set pt [expr {$t0 + $index * $period}]
+            set nt [expr {$pt + $period / 2}]
+            set poff [expr {min($pt + $quarter, $reset + 4e-9)}]
+            if {$t >= $pt && $t < $poff + $ramp} {
+                set gp [expr {$supply - [pulse [expr {$t - $pt}] 0 [expr {$poff - $pt}] $supply 1.0]}]
+            }
+            if {$nt < $reset && $t >= $nt && $t < $nt + $quarter + $ramp} {
+                set gn [pulse [expr {$t - $nt}] 0 $quarter $supply 1.0]
+            }
+            if {$t >= $pt - 3e-9 && $t < $pt - 3e-9 + $quarter && $t < $reset} {
+                set phase 1.2
+            }
+        }
+        if {$t >= $reset} {
+            set gn [expr {$t < $reset + $ramp ? $supply * ($t - $reset) / $ramp : $supply}]
+            set x [expr {($t - $reset - 5e-9) / 100e-9}]
+            set pi [expr {acos(-1)}]
+            if {$x < 0} {
+                set v $supply
+            } elseif {$x < 0.5} {
+                set v [expr {$supply + $beyond_high * sin(2 * $pi * $x)}]
+            } elseif {$x < 0.6} {
+                set v [expr {$supply * (0.6 - $x) / 0.1}]
+            } elseif {$x < 1.1} {
+                set v [expr {-$beyond_low * sin(2 * $pi * ($x - 0.6))}]
+            } else {
+                set v 0.0
+            }
+        }
+        lappend rows [list $t $en $v $gp $gn $supply $rst $phase]
+        set t [expr {$t + ($fine ? 0.05e-9 : 1e-9)}]
+    }
+    write_table $name {time en out gp gn vhv rst phase} $rows
+}
+burst_reset_case burst_reset_low.dat p 0.45 0.2
+burst_reset_case burst_reset_high.dat p 0.2 0.45
+burst_reset_case burst_reset_outside.dat dead 0.45 0.2
+burst_reset_case burst_reset_none.dat none 0.45 0.2
+
+# Sequencer cases with the clock and count pins. The clock source gives
+# 50 uA for 0.2 ns at each rising edge and takes it back at each falling
+# edge, so its positive part averages 39.28 nA and its plain mean nothing.
+# The switch draws 0.2 uA and the count inputs 5 nA, so the share is
+# 0.2443 uA with the clock running and 0.205 uA with it stopped.
+proc sequencer_pins {name running} {
+    global supply
+    set clock [expr {1.0 / 3.928e6}]
+    set rows {}
+    set pulse 0.2e-9
+    for {set cycle 0} {$cycle < 9} {incr cycle} {
+        set start [expr {$cycle * $clock}]
+        set fall [expr {$start + $clock / 2}]
+        foreach {t i} [list $start 0 [expr {$start + 1e-15}] 50e-6 [expr {$start + $pulse}] 50e-6 \
+                [expr {$start + $pulse + 1e-15}] 0 $fall 0 [expr {$fall + 1e-15}] -50e-6 \
+                [expr {$fall + $pulse}] -50e-6 [expr {$fall + $pulse + 1e-15}] 0] {
+            lappend rows [list $t 1e-7 1e-7 2e-7 [expr {$running * $i}] 5e-9 $supply 0.0 $supply]
+        }
+    }
+    lappend rows [list [expr {8.9 * $clock}] 1e-7 1e-7 2e-7 0 5e-9 $supply 0.0 $supply]
+    write_table $name {time ihv ivdd iseq iclk iinput gp gn vhv} $rows
+}
+sequencer_pins sequencer_running_pins.dat 1
+sequencer_pins sequencer_stopped_pins.dat 0
+
+# Header cases: the enable at 100 ns, vdd_seq ramping from 101 to 131 ns into
+# 1.5 pF (60 uA) with 1 uA of leakage from 101 ns, rst_seq_n up at 140 ns, the
+# clock from 250 ns and a P quarter from 1.5 us. vdd_seq dips by 30 mV with
+# 2 mA and by 12 mV with 1.2 mA, at 500 and 800 ns in header_a.dat and the
+# other way round in header_b.dat.
+proc header_case {name first second {release 140e-9} {phase_at 1.5e-6} {columns {}}} {
+    set clock [expr {1.0 / 3.928e6}]
+    set rows {}
+    for {set index 0} {$index <= 3600} {incr index} {
+        set t [expr {$index * 0.5e-9}]
+        set en [expr {$t < 100e-9 ? 0.0 : 1.2}]
+        set seq [expr {$t < 101e-9 ? 0.0 : ($t < 131e-9 ? 1.2 * ($t - 101e-9) / 30e-9 : 1.2)}]
+        set i [expr {$t < 101e-9 ? 0.0 : ($t < 131e-9 ? 61e-6 : 1e-6)}]
+        foreach {at dip peak} [list 500e-9 {*}$first 800e-9 {*}$second] {
+            if {abs($t - $at) < 0.25e-9} {
+                set seq [expr {1.2 - $dip}]
+                set i $peak
+            }
+        }
+        set up [expr {$t < $release ? 0.0 : 1.2}]
+        set clk [expr {$t >= 250e-9 && fmod($t - 250e-9, $clock) < $clock / 2 ? 1.2 : 0.0}]
+        set phase [expr {$t < $phase_at ? 0.0 : 1.2}]
+        lappend rows [list $t $en $clk $up $phase 1.2 $seq $i]
+    }
+    set header {time en clk release phase supply vdd_seq iblock}
+    if {[llength $columns]} {
+        set keep [lmap column $columns {lsearch $header $column}]
+        set header $columns
+        set rows [lmap row $rows {lmap index $keep {lindex $row $index}}]
+    }
+    write_table $name $header $rows
+}
+header_case header_a.dat {0.030 2e-3} {0.012 1.2e-3}
+header_case header_b.dat {0.012 1.2e-3} {0.030 2e-3}
+header_case header_late_release.dat {0.030 2e-3} {0.012 1.2e-3} 300e-9
+header_case header_no_p.dat {0.030 2e-3} {0.012 1.2e-3} 140e-9 5e-6
+header_case header_no_supply.dat {0.030 2e-3} {0.012 1.2e-3} 140e-9 1.5e-6 \
+    {time en clk release phase supply iblock}
