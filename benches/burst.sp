@@ -23,8 +23,8 @@ vsup_bench vdd_bench 0 {vdd}
 .include macro.spice
 
 * rst_n low for 50 ns at 0.8 of the P quarter that starts on the clock edge
-* 134 edges after the one just before ten
-.param reset_at={ten - 1n + 134.8*tclk}
+* 130 edges after the one just before ten
+.param reset_at={ten - 1n + 130.8*tclk}
 .param reset_width=50n
 
 .options method=gear reltol=1e-4
@@ -35,7 +35,7 @@ vsup_bench vdd_bench 0 {vdd}
 .control
 set num_threads=1
 save en rst_n phase_p out xcore.xbridge.gp xcore.xbridge.gn vhv i(v.xload.vim)
-tran 0.1n 35u 0 0.5n
+tran 0.1n 34u 0 0.5n
 let en = v(en)
 let rst = v(rst_n)
 let phase = v(phase_p)

@@ -4,10 +4,11 @@ Dashu sequencer power switch: release, header drop, leakage and isolation
 
 * The sequencer is a load of the routed block's capacitance on vdd_seq
 * (measured from its charge on a supply ramp) and a current sink. Its
-* phase outputs are sources: P held high, N low, so the isolation shows on
-* phase_p.
+* phases are sources: P high and N low until tswap, where they swap at once
+* as at a reset in a P quarter.
 .param cseq=2.1p
 .param ten=200n
+.param tswap=450n
 .param tload=600n
 .param trst=750n
 .param tglitch=850n
@@ -17,8 +18,8 @@ Dashu sequencer power switch: release, header drop, leakage and isolation
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten + 0.5n} {vdd} {toff} {vdd} {toff + 0.5n} 0 {tramp} 0 {tramp + 0.5n} {vdd})
 vrst rst_n 0 pwl(0 {vdd} {trst} {vdd} {trst + 0.5n} 0 {trst + 50n} 0 {trst + 50.5n} {vdd})
-vphase_p phase_p_seq 0 {vdd}
-vphase_n phase_n_seq 0 0
+vphase_p phase_p_seq 0 pwl(0 {vdd} {tswap} {vdd} {tswap + 0.5n} 0)
+vphase_n phase_n_seq 0 pwl(0 0 {tswap} 0 {tswap + 0.5n} {vdd})
 
 xswitch en rst_n phase_p_seq phase_n_seq bias_en vdd_seq rst_seq_n phase_p phase_n vdd 0 dashu_power_switch
 xsequencer vdd_seq 0 cparasitic c={cseq}
@@ -77,9 +78,14 @@ meas tran loaded avg v(vdd_seq) from=680n to=700n
 let drop_mv = (v(vdd)[0] - loaded)*1e3
 echo "drop_mv = $&drop_mv"
 
+* phase_n rises only after phase_p has been low for a while
+meas tran interlock_s trig v(phase_p) val=$&half fall=1 targ v(phase_n) val=$&half rise=1
+let interlock_ns = interlock_s*1e9
+echo "interlock_ns = $&interlock_ns"
+
 * rst_n in a burst: the release follows it, the isolation does not
 meas tran follow_s trig v(rst_n) val=$&half fall=1 targ v(rst_seq_n) val=$&half fall=1
-meas tran held_p min v(phase_p) from=750n to=810n
+meas tran held_p min v(phase_n) from=750n to=810n
 let reset_follow_ns = follow_s*1e9
 let reset_isolation_v = v(vdd)[0] - held_p
 if reset_isolation_v < 0
@@ -100,7 +106,7 @@ echo "glitch_supply_pct = $&glitch_supply_pct"
 echo "glitch_release_v = $&glitch_release_v"
 
 * isolation closes on en falling
-meas tran close_s trig v(en) val=$&half fall=1 targ v(phase_p) val=$&half fall=1
+meas tran close_s trig v(en) val=$&half fall=1 targ v(phase_n) val=$&half fall=1
 meas tran drop_rst_s trig v(en) val=$&half fall=1 targ v(rst_seq_n) val=$&half fall=2
 let close_ns = close_s*1e9
 let reset_fall_ns = drop_rst_s*1e9

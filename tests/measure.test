@@ -287,8 +287,10 @@ test burst-reset-none "an rst column that never falls fails" -body {
     fails burst_post.tcl [file join $cases burst_reset_none.dat]
 } -result 1
 test burst-reset-within "a node within the rails after the reset gives 0, not a negative figure" -body {
-    set f [figures burst_post.tcl [file join $cases burst_late.dat]]
-    dict exists $f reset_excursion_v
+    dict get [figures burst_post.tcl [file join $cases burst_reset_within.dat]] reset_excursion_v
+} -result 0
+test burst-reset-no-column "a run without the rst column prints no reset figures" -body {
+    dict exists [figures burst_post.tcl [file join $cases burst_late.dat]] reset_excursion_v
 } -result 0
 
 # Powerdown with the clock and count pins and the header case

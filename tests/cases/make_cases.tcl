@@ -373,11 +373,13 @@ wake_release_case wake_release_never.dat 150e-9 5e-6
 # The burst of burst_late.dat, with the reset at 80% of the P quarter of the
 # twelfth cycle, so eleven whole cycles come before it and seven of the last
 # eight count, the first at cycle 4 as before. At the reset the N gate rises
-# at once and the P gate falls back 4 ns later (2 ns ramps on both), so both
-# switches are on for 4.667 ns. The node then rises past vhv and later falls
+# at once and the P gate returns to vhv 4 ns later (2 ns ramps on both), so
+# both switches are on for 4.667 ns. The node then rises past vhv and later falls
 # past 0 V, by 0.2 and 0.45 V in burst_reset_low.dat and by 0.45 and 0.2 V in
-# burst_reset_high.dat. burst_reset_outside.dat pulses rst_n in a dead
-# quarter and burst_reset_none.dat never pulses it.
+# burst_reset_high.dat, and not at all in burst_reset_within.dat.
+# burst_reset_outside.dat pulses rst_n in a dead quarter and
+# burst_reset_none.dat never pulses it.
+
 # Linear interpolation in a list of {time value} points, held past the last.
 proc interpolate {points t} {
     lassign [lindex $points 0] ta va
@@ -471,6 +473,7 @@ burst_reset_case burst_reset_low.dat p 0.45 0.2
 burst_reset_case burst_reset_high.dat p 0.2 0.45
 burst_reset_case burst_reset_outside.dat dead 0.45 0.2
 burst_reset_case burst_reset_none.dat none 0.45 0.2
+burst_reset_case burst_reset_within.dat p 0 0
 
 # Sequencer cases with the clock and count pins. The clock source gives
 # 50 uA for 0.2 ns at each rising edge and takes it back at each falling
