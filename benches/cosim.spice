@@ -10,9 +10,10 @@
 vclk clk 0 pulse(0 {vdd} {clock_delay - 0.25n} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 ven en_src 0 pwl(0 0 {ten} 0 {ten + 0.5n} {vdd})
 
-* The routed block's capacitance on vdd_seq: the largest of its charge on a
-* supply ramp over the four corners, 1.51 to 1.71 pF.
-xsequencer_supply vdd_seq 0 cparasitic c=1.71p
+* The routed block's capacitance on vdd_seq: the largest that the powerdown
+* bench's header deck gives from its charge as it wakes, 1.58 to 1.80 pF
+* over the four corners.
+xsequencer_supply vdd_seq 0 cparasitic c=1.8p
 
 aread [clk rst_seq_n en] [clk_d rst_d en_d] logic_in
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})

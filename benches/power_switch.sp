@@ -6,7 +6,7 @@ Dashu sequencer power switch: release, header drop, leakage and isolation
 * (measured from its charge on a supply ramp) and a current sink. Its
 * phases are sources: P high and N low until tswap, where they swap at once
 * as at a reset in a P quarter.
-.param cseq=2.1p
+.param cseq=1.8p
 .param ten=200n
 .param tswap=450n
 .param tload=600n
@@ -40,7 +40,7 @@ bramp vdd_seq 0 i = time > tramp ? v(vdd_seq)/(30 + 0.5e9*(time - tramp)) : 0
 .control
 set num_threads=1
 save en rst_n bias_en vdd_seq rst_seq_n phase_p phase_n vdd i(vdd)
-tran 0.05n 1.7u 0 0.5n
+tran 0.1n 1.7u 0 0.5n
 
 let half = 0.5*v(vdd)[0]
 let good = 0.9*v(vdd)[0]

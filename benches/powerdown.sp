@@ -28,7 +28,7 @@ vpn pn_src 0 {vdd*nfreeze}
 .include macro.spice
 
 * the routed sequencer's capacitance on vdd_seq, as in the burst bench
-xsequencer_supply vdd_seq 0 cparasitic c=1.71p
+xsequencer_supply vdd_seq 0 cparasitic c=1.8p
 
 .options method=gear reltol=1e-4
 .control

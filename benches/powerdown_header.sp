@@ -41,7 +41,10 @@ xenable bias_en 0 cparasitic c=10f
 .include ../ip/dashu_power_switch.spice
 .include ../build/sequencer/dashu_sequencer.spice
 
-.options method=gear reltol=1e-4
+* The unpowered sequencer's nodes have no DC path but leakage, and without
+* a shunt on every node the operating point failed at ss_cold. At 1 Tohm
+* each adds about a picoampere.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

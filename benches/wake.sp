@@ -50,15 +50,15 @@ adrive [pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4]
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
 
 * One case: the sequencer's output cells on vdd_seq with the routed block's
-* capacitance (the largest of its charge on a supply ramp over the four
-* corners, 1.51 to 1.71 pF), the power switch, the core, the load at rest,
-* and the switch node held for the first nanosecond at 0 V when outlow = 1
-* and at vhv otherwise. Left free, it has no DC path but leakage with both
+* capacitance (the largest that the powerdown bench's header deck gives from
+* its charge as it wakes, 1.58 to 1.80 pF over the four corners), the power
+* switch, the core, the load at rest, and the switch node held for the first
+* nanosecond at 0 V when outlow = 1 and at vhv otherwise. Left free, it has no DC path but leakage with both
 * switches off, and the operating point failed at fs and 0 C.
 .subckt wake_case en rst_n pp_src pn_src rst_seq_n vhv vdd outlow=0
 xbuf_p phase_p_seq pp_src vdd_seq 0 sg13g2_buf_1
 xbuf_n phase_n_seq pn_src vdd_seq 0 sg13g2_buf_1
-xsequencer_supply vdd_seq 0 cparasitic c=1.71p
+xsequencer_supply vdd_seq 0 cparasitic c=1.8p
 xswitch en rst_n phase_p_seq phase_n_seq bias_en vdd_seq rst_seq_n phase_p phase_n vdd 0 dashu_power_switch
 xcore bias_en phase_p phase_n out vdd vhv 0 dashu_core
 vload out load 0
