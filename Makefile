@@ -5,11 +5,29 @@ BENCH ?= power
 CORNER ?= tt
 SIGNOFF_JOBS ?=
 
-.PHONY: test unit signoff sim demo settle shunt clean
+# the kit and the stock flow where the machine image installs them, unless
+# the environment names others
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+PDK := ihp-sg13g2
+export PDK_ROOT FLOW_HOME PDK
 
-test: unit signoff
+.PHONY: test unit signoff sim demo settle shunt clean tools plot-tools
 
-unit:
+test: tools unit signoff
+
+# Debian packages, installed where missing: Tcl with tcltest and tcllib for
+# every script, gnuplot for the plots
+APT := apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq
+
+tools:
+	@echo 'package require tcltest; package require json' | tclsh >/dev/null 2>&1 || { $(APT) tcl tcllib; }
+	@echo 'package require tcltest; package require json' | tclsh >/dev/null
+
+plot-tools: tools
+	@command -v gnuplot >/dev/null || { $(APT) gnuplot-nox; }
+
+unit: tools
 	tclsh tests/measure.test
 	tclsh tests/model.test
 
@@ -25,7 +43,7 @@ sim: extracted cosim
 
 # burst bench at tt, then a plot of the switch node, both gates and the
 # motional current
-demo: extracted cosim
+demo: plot-tools extracted cosim
 	signoff sim $(CONFIG) burst --corner tt
 	tclsh scripts/burst_plot.tcl build/signoff/dashu.sim.burst/spec/burst/tt/burst.dat doc/burst_tt.png
 
@@ -71,7 +89,6 @@ crossings: cosim
 	exit $$(cat build/crossings.status)
 
 # the drawn bridge (build/layout), and its picture in doc/
-PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout extracted layout-png
@@ -164,7 +181,7 @@ sequencer-tran: sequencer
 
 # the model bench at tt, then a plot of its 1 kHz train, outside CI
 .PHONY: model-plot
-model-plot: extracted
+model-plot: plot-tools extracted
 	signoff sim $(CONFIG) model --corner tt
 	tclsh scripts/model_plot.tcl build/signoff/dashu.sim.model/spec/model/tt/model doc/model_train_tt.png
 
@@ -182,7 +199,7 @@ datasheet-schematic: extracted
 	  signoff sim build/datasheet/datasheet_$$corner.toml power --corner $$corner --schematic --samples 0 || exit 1; \
 	done
 
-datasheet:
+datasheet: plot-tools
 	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) doc/datasheet_template.rst doc/datasheet.rst
 	tclsh scripts/datasheet_plots.tcl build/signoff/dashu/spec/power/tt/power.dat \
 	  build/signoff/dashu/spec/wake/tt/wake_low_after.dat doc/steady_tt.png doc/wake_tt.png

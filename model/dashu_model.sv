@@ -4,8 +4,8 @@
 // slope) to its own rail. Together they drive the switch-node capacitance (transducer C0, switch drains and
 // shunt array) and the transducer's two series branches. A switch follows its phase after the delays
 // measured on the transistors, each gate edge draws the energy measured there, and the reference and the
-// shifters draw a constant current. The phases come from an internal 3.928 MHz clock in the sequencer's
-// order, and every parameter comes from the file that the model bench writes.
+// shifters draw a constant current. The phases come from the chip's own sequencer RTL on a 3.928 MHz
+// clock, and every parameter comes from the file that the model bench writes.
 
 `timescale 1ns / 1fs
 
@@ -40,8 +40,12 @@ module dashu_model;
   integer wave_file, event_file, record_file;
 
   // sequencer and switches
-  logic phase_p = 1'b0;
-  logic phase_n = 1'b1;
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic en = 1'b0;
+  logic [11:0] on_count = '0;
+  logic [11:0] off_count = '0;
+  wire phase_p, phase_n;
   logic switch_p = 1'b0;
   logic switch_n = 1'b1;
   logic burst = 1'b0;
@@ -125,7 +129,10 @@ module dashu_model;
     if (!$value$plusargs("on_cycles=%d", on_cycles)) $fatal(1, "no +on_cycles=N");
     if (!$value$plusargs("off_cycles=%d", off_cycles)) $fatal(1, "no +off_cycles=N");
     if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "no +cycles=N");
-    if (on_cycles < 1 || off_cycles < 0 || cycles < 1) $fatal(1, "bad cycle counts");
+    if (on_cycles < 1 || on_cycles > 4095 || off_cycles < 0 || off_cycles > 4095 || cycles < 1)
+      $fatal(1, "bad cycle counts");
+    on_count = on_cycles;
+    off_count = off_cycles;
     if (!$value$plusargs("wave_from_us=%g", wave_from)) wave_from = 1.0e9;
     wave_from = wave_from * 1.0e3;
     wave_file = open_output("wave");
@@ -139,34 +146,57 @@ module dashu_model;
 
   // Sequencer
   //
-  // Cycle 0 is the wake-up park. From cycle 1, bursts of on_cycles alternate with off_cycles of park (none
-  // for continuous wave). A burst cycle is P, dead, N, dead; the park holds N on, and its last quarter
-  // before a burst is dead.
-  function automatic logic burst_cycle(input integer number);
-    if (number == 0) return 1'b0;
-    if (off_cycles == 0) return 1'b1;
-    return (number - 1) % (on_cycles + off_cycles) < on_cycles;
-  endfunction
+  // The RTL is reset, then enabled 1 ns after the release. A carrier cycle starts at each P quarter and,
+  // in a park, four clocks after the last one; the sequencer's quarters run on from its first P quarter,
+  // so that framing stays aligned with them. Cycle 0 is the wake-up park before the first P quarter.
+  dashu_sequencer sequencer (
+      .clk(clk),
+      .rst_n(rst_n),
+      .en(en),
+      .on_cycles(on_count),
+      .off_cycles(off_count),
+      .phase_p(phase_p),
+      .phase_n(phase_n)
+  );
 
   initial begin
     wait (ready);
+    #(1.0) rst_n = 1'b0;
+    #(4.0) rst_n = 1'b1;
+    #(1.0) en = 1'b1;
+  end
+
+  initial begin
+    wait (ready);
+    #(CLOCK_NS / 2.0);
     forever begin
-      burst = burst_cycle(cycle);
-      if (burst) begin
-        phase_p = quarter == 0;
-        phase_n = quarter == 2;
-      end else begin
-        phase_p = 1'b0;
-        phase_n = !(quarter == 3 && burst_cycle(cycle + 1));
+      clk = 1'b1;
+      #(CLOCK_NS / 2.0) clk = 1'b0;
+      #(CLOCK_NS / 2.0);
+    end
+  end
+
+  // The phases settle in the clock edge's own time step, so they are read a picosecond after it.
+  initial begin
+    logic started;
+    started = 1'b0;
+    wait (ready);
+    forever begin
+      @(posedge clk);
+      #(0.001);
+      if (phase_p) begin
+        if (!burst && cycle < cycles && event_file != 0) $fdisplay(event_file, "burst %.12e", 1.0e-9 * $realtime);
+        started = 1'b1;
+        burst = 1'b1;
+        quarter = 0;
+      end else if (started) begin
+        quarter = (quarter + 1) % 4;
+        if (quarter == 0) burst = 1'b0;
       end
-      if (quarter == 0) begin
+      if (started && quarter == 0) begin
+        cycle = cycle + 1;
         cycle_start = $realtime;
-        if (burst && !burst_cycle(cycle - 1) && cycle <= cycles && event_file != 0)
-          $fdisplay(event_file, "burst %.12e", 1.0e-9 * $realtime);
       end
-      #(CLOCK_NS);
-      quarter = (quarter + 1) % 4;
-      if (quarter == 0) cycle = cycle + 1;
     end
   end
 
@@ -235,7 +265,7 @@ module dashu_model;
     forever begin
       // close the carrier cycle that has ended
       if (cycle != record_cycle) begin
-        if (record_file != 0)
+        if (record_file != 0 && record_cycle > 0)
           $fdisplay(record_file, "%.12e %0d %.9e %.9e", 1.0e-9 * record_start, record_burst, supply_cycle,
                     0.5 * rm * ((2.0 * STRIDE * h * cos_sum) ** 2 + (2.0 * STRIDE * h * sin_sum) ** 2) /
                     (4.0e-9 * CLOCK_NS));
@@ -256,14 +286,13 @@ module dashu_model;
       if (switch_p != was_p) begin
         e_gate = e_gate + (switch_p ? gate_p_on : gate_p_off);
         if (switch_p && event_file != 0)
-          $fdisplay(event_file, "p %.12e %.6f", 1.0e-9 * $realtime,
-                    100.0 * (out > vhv ? out - vhv : vhv - out) / vhv);
+          $fdisplay(event_file, "p %.12e %.6f", 1.0e-9 * $realtime, 100.0 * (vhv - out) / vhv);
         was_p = switch_p;
       end
       if (switch_n != was_n) begin
         e_gate = e_gate + (switch_n ? gate_n_on : gate_n_off);
         if (switch_n && event_file != 0)
-          $fdisplay(event_file, "n %.12e %.6f", 1.0e-9 * $realtime, 100.0 * (out < 0.0 ? -out : out) / vhv);
+          $fdisplay(event_file, "n %.12e %.6f", 1.0e-9 * $realtime, 100.0 * out / vhv);
         was_n = switch_n;
       end
 

@@ -103,7 +103,8 @@ write_text $parameter_file $text
 
 set since [clock milliseconds]
 set binary [file join $model_folder dashu_model.vvp]
-if {[catch {exec iverilog -g2012 -o $binary [file join $root model dashu_model.sv] >& [file join $model_folder compile.log]} message]} {
+if {[catch {exec iverilog -g2012 -o $binary [file join $root model dashu_model.sv] [file join $root ip dashu_sequencer.sv] \
+        >& [file join $model_folder compile.log]} message]} {
     error "iverilog failed: $message"
 }
 
@@ -216,4 +217,9 @@ foreach name {efficiency_pct pout_mw ptotal_mw h3_dbc vds_on_pct ron_p_ohm ron_n
     report transistor_$name [dict get $transistors $name]
 }
 report efficiency_error_pp [expr {abs([dict get $steady efficiency_pct] - [dict get $transistors efficiency_pct])}]
+foreach {figure name} {supply_error_pct ptotal_mw pout_error_pct pout_mw} {
+    set model_value [dict get $steady $name]
+    set transistor_value [dict get $transistors $name]
+    report $figure [expr {100.0 * abs($model_value - $transistor_value) / $transistor_value}]
+}
 puts "model bench: [elapsed $started] s"

@@ -137,7 +137,7 @@ set ideal {
 }
 set folder [makeDirectory model_ideal]
 set binary [file join $folder dashu_model.vvp]
-exec iverilog -g2012 -o $binary [file join $root model dashu_model.sv]
+exec iverilog -g2012 -o $binary [file join $root model dashu_model.sv] [file join $root ip dashu_sequencer.sv]
 
 proc run_model {parameters arguments} {
     global folder binary
@@ -163,13 +163,26 @@ test model-1 "ideal class DE: fundamental power, turn-on voltage and efficiency"
         dict set f $name $value
     }
     set table [measure::read_table $record]
-    set from [expr {76 * $period}]
-    set to [expr {80 * $period}]
+    set starts [measure::column $table time]
+    set from [lindex $starts end-3]
+    set to [expr {[lindex $starts end] + $period}]
     list [near [dict get $f pout_mw] 14.30 0.3] [expr {[dict get $f vds_on_pct] < 1.0}] \
         [expr {[dict get $f efficiency_pct] > 99.0 && [dict get $f efficiency_pct] < 100.5}] \
         [near [expr {1e3 * [model::train_power $table motional_j $from $to]}] [dict get $f pout_mw] 0.05] \
         [near [expr {1e3 * [model::train_power $table supply_j $from $to]}] [dict get $f ptotal_mw] 0.05]
 } -result {1 1 1 1 1}
+
+# The sequencer's RTL sets the train: reset, en 6 ns in, the first clock
+# edge at half a clock, so the first P quarter comes five clocks after it, at
+# 5.5 clocks, and bursts of two cycles start every three cycles after that.
+test model-5 "bursts where the sequencer puts them" -body {
+    set clock [expr {1.0 / 3.928e6}]
+    set events [file join $folder events.txt]
+    run_model $ideal [list +on_cycles=2 +off_cycles=1 +cycles=9 +events=$events]
+    set starts [lmap burst [model::read_events $events] {lindex $burst 0}]
+    list [llength $starts] [near [lindex $starts 0] [expr {5.5 * $clock}] 1e-9] \
+        [near [expr {[lindex $starts 2] - [lindex $starts 1]}] [expr {12 * $clock}] 1e-9]
+} -result {3 1 1}
 
 test model-2 "a parameter missing from the file stops the model" -body {
     run_model [dict remove $ideal c_array] {+on_cycles=1 +off_cycles=0 +cycles=2}
