@@ -173,11 +173,13 @@ rest, at each corner. Powers are averaged over whole train periods.
 Device voltages
 ---------------
 
-At vhv 3.6 V every on HV gate sees 3.6 V, above the 3.3 V line of the kit's
-process specification for thick-oxide devices (L at least 0.6 um NMOS and
-0.5 um PMOS, which the switches meet). The kit characterises its own I/O
-cells, built on the same devices, up to 3.6 V, so we take 3.3 V plus 10% as
-the operating range.
+At vhv 3.6 V every on HV gate sees 3.6 V. The SG13G2 Process Specification
+(sections 2.4, HV-NMOS, and 2.5, HV-PMOS) rates the thick-oxide devices at
+|VGS| up to 3.3 V at 27 C for gate lengths of at least 0.6 um (NMOS) and
+0.5 um (PMOS), which every HV device here meets, and gives a drain-source
+breakdown of at least 5.3 V. The kit characterises its own I/O cells, built
+on the same devices, up to 3.6 V (its fast Liberty corner at 1.32 V and
+3.6 V), so we take 3.3 V plus 10% as the operating range.
 
 @voltages@
 

@@ -96,8 +96,9 @@ In run shunt-225 (a copy of the project with a 225 pF array, power bench at
 ss_hot), one of the 20 mismatch samples stopped at 1 ps with a time step too
 small on the load's current probe. At t = 0 the bench steps the stated
 charge into the motional capacitor (about 20 V in 1 ns) while the P switch
-turns on, and that stiff start is the likely cause. It is not fixed yet.
-The product's 141-unit array ran all 20 samples at tt and at ss_hot.
+turns on, and that stiff start was the likely cause. The product's 141-unit
+array ran all 20 samples at tt and at ss_hot. The next entry has the cause
+found later and its fix.
 
 Power bench start stopped at 1 ps: the cause
 --------------------------------------------

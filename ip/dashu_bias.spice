@@ -2,8 +2,8 @@
 .subckt dashu_bias en_hv vbp vhv vss
 
 * enable inverter
-xenp en_b en_hv vhv vhv sg13_hv_pmos w=0.5u l=0.5u ng=1      ; small, L rated for 3.6 V gate
-xenn en_b en_hv vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1      ; small, L rated for 3.6 V gate
+xenp en_b en_hv vhv vhv sg13_hv_pmos w=0.5u l=0.5u ng=1      ; small, at the least L of the 3.3 V gate rating
+xenn en_b en_hv vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1      ; small, at the least L of the 3.3 V gate rating
 
 * power-down clamps
 xclampp vbp en_hv vhv vhv sg13_hv_pmos w=0.5u l=0.5u ng=1    ; only holds gates and the bypass

@@ -314,7 +314,7 @@ foreach corner [dict get $config corner] {
 }
 lappend text ""
 lappend text [wrap "Each row holds a figure that the testbench prints to the specification's limit,\
-    to the budget for it in the Dashu architecture (section Budgets) or to a row of\
+    to the design budget that the row names (marked budget), or to a row of\
     the design review. A crossing is one run at its own supplies, so the\
     efficiency and output power, which the specification states at vhv 3.0 V, are\
     read at 3.6 V on the crossings with the high supply. A crossing that gave no\
