@@ -53,96 +53,110 @@ module dashu_sequencer_tb;
                $realtime, cycle, case_name, what, phase_p, phase_n, en, rst_n, clk);
   endtask
 
-  // Reference sequence. Each clock edge moves one quarter. The state is
-  // where the sequence stands, written from its description: idle park, the
-  // wake-up park, a burst, the park between bursts, a held park for
-  // on_cycles of zero, and the dead quarter that follows a P quarter when en
-  // falls.
+  // Reference sequence, one quarter a clock edge. A section is the wake-up
+  // park, a burst, the park between bursts or one cycle of a held park. The
+  // edge that starts the last quarter of a section's last cycle samples both
+  // counts and picks the next section: after a burst a park of off_cycles, or
+  // with off_cycles of zero another burst; after a park a burst of on_cycles;
+  // and a held park whenever that burst would have no cycles. That last
+  // quarter is dead when a burst follows a park. With en low a P quarter walks
+  // through one dead quarter to the park, and everything else goes straight
+  // there, whatever en does next.
   typedef enum {IDLE, WAKE, BURST, REST, HOLD, WALK} mode_t;
 
   mode_t mode = IDLE;
+  mode_t next_mode = IDLE;
   int quarter = 0;
   int carrier = 0;
+  int length = 1;
+  int next_length = 1;
   bit sync_first = 1'b0;
   bit sync_second = 1'b0;
-  bit reference_valid = 1'b1;
+  bit low_seen = 1'b0;
 
   task automatic reference_reset;
     mode = IDLE;
+    next_mode = IDLE;
     quarter = 0;
     carrier = 0;
+    length = 1;
     sync_first = 1'b0;
     sync_second = 1'b0;
   endtask
 
-  task automatic reference_step;
+  task automatic choose_next;
+    if (mode == BURST && off_cycles != 0) begin
+      next_mode = REST;
+      next_length = off_cycles;
+    end else if (on_cycles != 0) begin
+      next_mode = BURST;
+      next_length = on_cycles;
+    end else begin
+      next_mode = HOLD;
+      next_length = 1;
+    end
+  endtask
+
+  task automatic reference_advance;
     bit synced;
     synced = sync_second;
     sync_second = sync_first;
     sync_first = en;
 
-    // en low: P walks through one dead quarter, all else goes straight to the park
+    // en low
     if (!synced) begin
+      low_seen = 1'b1;
       mode = (mode == BURST && quarter == 0) ? WALK : IDLE;
       quarter = 0;
       carrier = 0;
+      length = 1;
       return;
     end
 
-    case (mode)
-      // the reset state is the first quarter of the wake-up park
-      IDLE:
-      if (on_cycles == 0) mode = HOLD;
+    // walk ends in the park, and the reset state is the wake-up park's first quarter
+    if (mode == WALK) begin
+      mode = IDLE;
+      return;
+    end
+    if (mode == IDLE) begin
+      mode = WAKE;
+      quarter = 1;
+      return;
+    end
+
+    quarter = (quarter + 1) % 4;
+    if (quarter == 3 && carrier == length - 1) choose_next();
+    if (quarter == 0) begin
+      if (carrier < length - 1) carrier++;
       else begin
-        mode = WAKE;
-        quarter = 1;
-      end
-      HOLD: ;
-      WAKE:
-      if (quarter < 3) quarter++;
-      else begin
-        mode = BURST;
-        quarter = 0;
+        mode = next_mode;
+        length = next_length;
         carrier = 0;
       end
-      BURST:
-      if (quarter < 3) quarter++;
-      else begin
-        quarter = 0;
-        if (carrier + 1 < on_cycles) carrier++;
-        else begin
-          carrier = 0;
-          if (off_cycles != 0) mode = REST;
-        end
-      end
-      REST:
-      if (quarter < 3) quarter++;
-      else begin
-        quarter = 0;
-        if (carrier + 1 < off_cycles) carrier++;
-        else begin
-          carrier = 0;
-          mode = BURST;
-        end
-      end
-      WALK: begin
-        // en back within the walk has no stated sequence, so no case may do it
-        reference_valid = 1'b0;
-        fail("case outside the reference: en rose again during the walk to the park");
-      end
-    endcase
+    end
   endtask
 
   // {phase_p, phase_n} of the quarter the reference stands in
   function automatic logic [1:0] expected_phases;
     case (mode)
-      IDLE, HOLD: return 2'b01;
-      WAKE: return quarter == 3 ? 2'b00 : 2'b01;
+      IDLE: return 2'b01;
+      WAKE, REST, HOLD:
+      return quarter == 3 && carrier == length - 1 && next_mode == BURST ? 2'b00 : 2'b01;
       BURST: return quarter == 0 ? 2'b10 : quarter == 2 ? 2'b01 : 2'b00;
-      REST: return quarter == 3 && carrier == off_cycles - 1 ? 2'b00 : 2'b01;
       default: return 2'b00;
     endcase
   endfunction
+
+  // The reference checks itself too: a dead quarter on each side of every P
+  // quarter, on every clock edge.
+  task automatic reference_step;
+    logic [1:0] previous, present;
+    previous = expected_phases();
+    reference_advance();
+    present = expected_phases();
+    if (present == 2'b10 && previous != 2'b00) fail($sformatf("reference gives P straight after %b", previous));
+    if (previous == 2'b10 && present != 2'b00) fail($sformatf("reference gives %b straight after P", present));
+  endtask
 
   always @(posedge clk or negedge rst_n)
     if (!rst_n) reference_reset();
@@ -157,7 +171,7 @@ module dashu_sequencer_tb;
 
   task automatic compare(input string where);
     logic [1:0] expected;
-    if (!armed || !reference_valid) return;
+    if (!armed) return;
     expected = expected_phases();
     if ({phase_p, phase_n} !== expected)
       fail($sformatf("%s: phases %b%b, reference %b%b (%s, quarter %0d, cycle %0d of the section)",
@@ -183,6 +197,8 @@ module dashu_sequencer_tb;
   always @(phase_p or phase_n) if (armed) fork check_change(); join_none
 
   // dead quarter between N and P, both ways
+  int dead_before_p = 0;
+  int dead_after_p = 0;
   real n_fall = -1.0e9;
   real p_fall = -1.0e9;
 
@@ -193,7 +209,10 @@ module dashu_sequencer_tb;
     real risen;
     risen = $realtime;
     #(SETTLE);
-    if (phase_n !== 1'b0 || risen - n_fall < PERIOD - TOLERANCE) fail("P quarter with no dead quarter after N");
+    if (phase_n !== 1'b0 || risen - n_fall < PERIOD - TOLERANCE) begin
+      dead_before_p++;
+      fail("P quarter with no dead quarter after N");
+    end
   endtask
 
   // Reset is asynchronous and goes straight to the park, so an N edge under
@@ -202,37 +221,79 @@ module dashu_sequencer_tb;
     real risen;
     risen = $realtime;
     #(SETTLE);
-    if (rst_n !== 1'b0 && risen - p_fall < PERIOD - TOLERANCE) fail("N with no dead quarter after a P quarter");
+    if (rst_n !== 1'b0 && risen - p_fall < PERIOD - TOLERANCE) begin
+      dead_after_p++;
+      fail("N with no dead quarter after a P quarter");
+    end
   endtask
 
   always @(posedge phase_p) if (armed) fork check_p_rise(); join_none
   always @(posedge phase_n) if (armed) fork check_n_rise(); join_none
 
-  // first P quarter at most 6 clocks after en rises
+  // A reset goes to the park at once, so both phases off lasts no longer
+  // than the reset's own edge.
+  task automatic check_reset;
+    #(SETTLE);
+    if (rst_n === 1'b0 && {phase_p, phase_n} !== 2'b01)
+      fail($sformatf("reset gave phases %b%b, not the park", phase_p, phase_n));
+  endtask
+
+  always @(negedge rst_n) if (armed) fork check_reset(); join_none
+
+  // Once the synchroniser has passed a low en, no P quarter comes before N
+  // has been on. Read mid-quarter, clear of the edges.
+  bit park_owed = 1'b0;
+
+  always @(negedge clk) begin
+    if (low_seen) park_owed = 1'b1;
+    low_seen = 1'b0;
+    if (phase_n === 1'b1 || rst_n === 1'b0) park_owed = 1'b0;
+  end
+
+  int park_skips = 0;
+
+  always @(posedge phase_p)
+    if (armed && park_owed) begin
+      park_skips++;
+      fail("P quarter after en low with no park between");
+    end
+
+  // first P quarter at most 6 clocks after en rises, or after the reset's
+  // release with en high
   real wake_start = 0.0;
   bit wake_pending = 1'b0;
   real wake_worst = 0.0;
+  string wake_from = "en";
 
   always @(posedge en)
     if (armed && clock_run && rst_n === 1'b1 && mode == IDLE && !sync_first && on_cycles != 0) begin
       wake_start = $realtime;
       wake_pending = 1'b1;
+      wake_from = "en";
+    end
+
+  always @(posedge rst_n)
+    if (armed && clock_run && en === 1'b1 && on_cycles != 0) begin
+      wake_start = $realtime;
+      wake_pending = 1'b1;
+      wake_from = "the reset's release";
     end
 
   always @(negedge en or negedge rst_n) wake_pending = 1'b0;
+  always @(on_cycles) if (on_cycles == 0) wake_pending = 1'b0;
 
   always @(posedge phase_p)
     if (wake_pending) begin
       wake_pending = 1'b0;
       if ($realtime - wake_start > wake_worst) wake_worst = $realtime - wake_start;
       if ($realtime - wake_start > 6.0 * PERIOD + TOLERANCE)
-        fail($sformatf("first P quarter %0.3f clocks after en", ($realtime - wake_start) / PERIOD));
+        fail($sformatf("first P quarter %0.3f clocks after %s", ($realtime - wake_start) / PERIOD, wake_from));
     end
 
   always @(posedge clk)
     if (wake_pending && $realtime - wake_start > 6.0 * PERIOD + TOLERANCE) begin
       wake_pending = 1'b0;
-      fail("no P quarter within 6 clocks of en");
+      fail($sformatf("no P quarter within 6 clocks of %s", wake_from));
     end
 
   // burst starts, a P quarter more than one carrier cycle after the last
@@ -265,9 +326,11 @@ module dashu_sequencer_tb;
     #(PERIOD / 4.0);
   endtask
 
-  // waits for the edge that takes the reference to the given quarter, then a
-  // quarter of a period more, so that the next change lands inside it
-  task automatic reach(input mode_t want_mode, input int want_carrier, input int want_quarter);
+  // waits for the edge that takes the reference to the given quarter, then
+  // the given time more (a quarter of a period unless told), so that the next
+  // change lands inside it
+  task automatic reach(input mode_t want_mode, input int want_carrier, input int want_quarter,
+                       input real offset = PERIOD / 4.0);
     int count;
     count = 0;
     do begin
@@ -279,10 +342,20 @@ module dashu_sequencer_tb;
         return;
       end
     end while (!(mode == want_mode && carrier == want_carrier && quarter == want_quarter));
-    #(PERIOD / 4.0);
+    #(offset - SETTLE);
+  endtask
+
+  // Each case that fails prints its own count when the next case starts.
+  int case_start = 0;
+
+  task automatic case_summary;
+    if (failures > case_start)
+      $display("case %s: %0d failures", case_name, failures - case_start);
+    case_start = failures;
   endtask
 
   task automatic configure(input int on_count, input int off_count, input string name);
+    case_summary();
     case_name = name;
     on_cycles = on_count[11:0];
     off_cycles = off_count[11:0];
@@ -332,6 +405,53 @@ module dashu_sequencer_tb;
   task automatic start_clock;
     clock_run = 1'b1;
     stop_high = 1'b0;
+  endtask
+
+  // offsets into a quarter
+  real offsets[3] = '{0.5, PERIOD / 2.0, PERIOD - 0.5};
+  string offset_names[3] = '{"just after its edge", "mid-quarter", "just before its end"};
+
+  // one count written at every quarter and offset of a section's cycle, en high
+  task automatic count_write(input string name, input int on_count, input int off_count, input mode_t where,
+                             input int where_carrier, input bit write_on, input int value);
+    for (int at = 0; at < 4; at++)
+      foreach (offsets[index]) begin
+        if (where == WAKE && at == 0) continue;
+        configure(on_count, off_count, $sformatf("%s, quarter %0d, %s", name, at, offset_names[index]));
+        wake_after_edge();
+        reach(where, where_carrier, at, offsets[index]);
+        if (write_on) on_cycles = value[11:0];
+        else off_cycles = value[11:0];
+        clocks(80);
+        power_down();
+      end
+  endtask
+
+  // en low for a while, from a given quarter and offset, with on_cycles 3 and
+  // off_cycles 2; with the reset too, rst_n comes back 50 ns after en, as the
+  // power switch releases it
+  task automatic en_low(input string name, input mode_t where, input int where_carrier, input int at,
+                        input real offset, input real width, input bit with_reset = 1'b0);
+    configure(3, 2, name);
+    wake_after_edge();
+    reach(where, where_carrier, at, offset);
+    en = 1'b0;
+    if (with_reset) rst_n = 1'b0;
+    #(width) en = 1'b1;
+    if (with_reset) #50.0 rst_n = 1'b1;
+    clocks(60);
+    power_down();
+  endtask
+
+  task automatic reset_pulse(input string name, input mode_t where, input int where_carrier, input int at,
+                             input real offset);
+    configure(3, 2, name);
+    wake_after_edge();
+    reach(where, where_carrier, at, offset);
+    rst_n = 1'b0;
+    #20.0 rst_n = 1'b1;
+    clocks(40);
+    power_down();
   endtask
 
   // cases
@@ -475,6 +595,52 @@ module dashu_sequencer_tb;
     reach(REST, 0, 2);
     power_down();
 
+    // counts written with en high: a held park, the wake-up park, a burst's
+    // first and last cycles, the park's last cycle and a continuous wave
+    count_write("held park, on_cycles 0 to 1", 0, 2, HOLD, 0, 1'b1, 1);
+    count_write("held park, on_cycles 0 to 3", 0, 2, HOLD, 0, 1'b1, 3);
+    count_write("held park, off_cycles 0 to 2", 0, 0, HOLD, 0, 1'b0, 2);
+    count_write("wake-up park, on_cycles 0 to 2", 0, 1, WAKE, 0, 1'b1, 2);
+    count_write("wake-up park, on_cycles 2 to 0", 2, 1, WAKE, 0, 1'b1, 0);
+    count_write("last burst cycle, on_cycles 3 to 0", 3, 2, BURST, 2, 1'b1, 0);
+    count_write("last burst cycle, on_cycles 3 to 1", 3, 2, BURST, 2, 1'b1, 1);
+    count_write("last burst cycle, off_cycles 2 to 0", 3, 2, BURST, 2, 1'b0, 0);
+    count_write("last burst cycle, off_cycles 2 to 4", 3, 2, BURST, 2, 1'b0, 4);
+    count_write("first burst cycle, on_cycles 3 to 1", 3, 2, BURST, 0, 1'b1, 1);
+    count_write("first burst cycle, off_cycles 2 to 0", 3, 2, BURST, 0, 1'b0, 0);
+    count_write("last park cycle, on_cycles 3 to 0", 3, 2, REST, 1, 1'b1, 0);
+    count_write("last park cycle, on_cycles 3 to 1", 3, 2, REST, 1, 1'b1, 1);
+    count_write("last park cycle, off_cycles 2 to 4", 3, 2, REST, 1, 1'b0, 4);
+    count_write("continuous wave, off_cycles 0 to 2", 2, 0, BURST, 1, 1'b0, 2);
+    count_write("continuous wave, on_cycles 2 to 0", 2, 0, BURST, 1, 1'b1, 0);
+    count_write("continuous wave, on_cycles 2 to 3", 2, 0, BURST, 1, 1'b1, 3);
+
+    // short lows on en that reach the synchroniser alone, or the reset too
+    for (int width = 1; width <= 3; width++)
+      for (int at = 0; at < 4; at++)
+        foreach (offsets[index])
+          en_low($sformatf("en low for %0d clocks from burst quarter %0d, %s", width, at, offset_names[index]),
+                 BURST, 1, at, offsets[index], width * PERIOD);
+    for (int at = 0; at < 4; at++) begin
+      en_low($sformatf("en low for 1 ns across the end of burst quarter %0d", at), BURST, 1, at, PERIOD - 0.5, 1.0);
+      en_low($sformatf("en low for 10 ns inside burst quarter %0d", at), BURST, 1, at, PERIOD / 2.0 - 5.0, 10.0);
+      en_low($sformatf("en low for 1 clock from park quarter %0d", at), REST, 1, at, PERIOD / 2.0, PERIOD);
+      if (at > 0)
+        en_low($sformatf("en low for 1 clock from wake-up park quarter %0d", at), WAKE, 0, at, PERIOD / 2.0, PERIOD);
+      foreach (offsets[index])
+        en_low($sformatf("en and rst_n low for 1 clock from burst quarter %0d, %s", at, offset_names[index]),
+               BURST, 1, at, offsets[index], PERIOD, 1'b1);
+    end
+
+    // rst_n across each edge of a burst, and in the quarter before P
+    for (int at = 0; at < 4; at++)
+      reset_pulse($sformatf("rst_n low across the end of burst quarter %0d", at), BURST, 1, at, PERIOD - 10.0);
+    reset_pulse("rst_n pulsed in the park's last quarter", REST, 1, 3, PERIOD / 2.0);
+
+    case_summary();
+    $display("P quarters with no dead quarter before them: %0d", dead_before_p);
+    $display("N quarters with no dead quarter after a P quarter: %0d", dead_after_p);
+    $display("P quarters after en low with no park between: %0d", park_skips);
     $display("wake-up: first P quarter at most %0.3f clocks after en", wake_worst / PERIOD);
     $display("logic.failures = %0d", failures);
     $finish;
