@@ -1,13 +1,14 @@
 // Phase sequencer of the Dashu half-bridge
 //
-// The carrier is clk/4, and each clock is one quarter of it: P on, dead, N on,
-// dead. Bursts of on_cycles carrier cycles alternate with off_cycles cycles of
-// park (N held on, phase_n high), and the last quarter of every park is dead,
-// so a dead quarter always lies between the park and a P quarter. We wake into
-// a one-cycle park from the reset state, so P comes five clocks after the first
-// edge that samples en. With en low the sequencer walks back to its reset state.
-// Its supply is switched off in power-down, so it needs no clock gate, and the
-// bias enable is buffered outside it.
+// Each clock is one quarter of the carrier (P on, dead, N on, dead). Bursts of
+// on_cycles carrier cycles alternate with parks of off_cycles cycles with N held
+// on (off_cycles of zero gives a continuous wave, on_cycles of zero holds the
+// park). Both counts are sampled on the edge that starts the last quarter of a
+// burst or park, which picks what follows, so that quarter is already dead
+// when a burst follows a park. P comes five clocks after the first edge that samples
+// en, and a low en seen by the synchroniser takes the sequencer back to its
+// reset state (from a P quarter through one dead quarter), so P comes again
+// only after a new wake-up park.
 
 `timescale 1ns / 1ps
 
@@ -30,7 +31,7 @@ module dashu_sequencer (
   logic [1:0] quarter, quarter_next;
   logic [11:0] count, count_next;
   logic phase_p_next, phase_n_next;
-  logic last_cycle, section_end, on_zero, off_zero;
+  logic last_cycle, on_zero, off_zero;
 
   // en synchroniser
   always_ff @(posedge clk or negedge rst_n)
@@ -42,12 +43,11 @@ module dashu_sequencer (
       en_sync <= en_meta;
     end
 
-  // Each section loads count with its length and counts it down to 1. The
-  // wake-up park starts from the cleared count, so 0 marks a last cycle too.
-  // A continuous wave reloads its off_cycles of zero at every cycle's end,
-  // which keeps it in the burst.
+  // A section is counted down from its length to 1, one step each time an N
+  // quarter ends. From the last quarter of a section's last cycle, burst and
+  // count already hold the next section. The reset state is a one-cycle park
+  // with the cleared count.
   assign last_cycle = count[11:1] == '0;
-  assign section_end = quarter == QUARTER_LAST && last_cycle;
   assign on_zero = on_cycles == '0;
   assign off_zero = off_cycles == '0;
 
@@ -58,25 +58,30 @@ module dashu_sequencer (
     count_next = count;
 
     if (!en_sync) begin
-      // A P quarter goes to a dead quarter first and then to the park.
+      // A P quarter goes to a dead quarter first. That quarter holds a park
+      // next, so it ends in the reset state whatever en does.
       burst_next = 1'b0;
-      quarter_next = phase_p ? QUARTER_LAST : 2'd0;
+      quarter_next = phase_p ? QUARTER_LAST : QUARTER_P;
       count_next = '0;
-    end else if (section_end) begin
-      // on_cycles of zero holds the park, off_cycles of zero never parks
-      burst_next = !on_zero && (!burst || off_zero);
-      count_next = burst ? off_cycles : on_cycles;
-    end else begin
-      count_next = count - {11'd0, quarter == QUARTER_LAST};
+    end else if (quarter == QUARTER_N) begin
+      if (!last_cycle) count_next = count - 12'd1;
+      else if (burst && !off_zero) begin
+        burst_next = 1'b0;
+        count_next = off_cycles;
+      end else begin
+        // on_cycles of zero holds the park, one cycle at a time
+        burst_next = !on_zero;
+        count_next = on_cycles;
+      end
     end
   end
 
-  // phases for the next quarter
+  // Phases for the next quarter. The last quarter is N only between two park
+  // cycles. P also waits for the dead quarter in its register, so a count that
+  // changes at its sampling edge can cost a P quarter but never the dead one.
   always_comb begin
-    phase_p_next = burst_next && quarter_next == QUARTER_P;
-    if (burst_next) phase_n_next = quarter_next == QUARTER_N;
-    else if (!en_sync) phase_n_next = quarter_next != QUARTER_LAST;
-    else phase_n_next = !(quarter_next == QUARTER_LAST && last_cycle && !on_zero);
+    phase_p_next = burst_next && quarter_next == QUARTER_P && !phase_n;
+    phase_n_next = quarter_next == QUARTER_N || (!burst_next && (quarter_next != QUARTER_LAST || !burst));
   end
 
   always_ff @(posedge clk or negedge rst_n)
