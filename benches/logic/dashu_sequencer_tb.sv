@@ -56,12 +56,12 @@ module dashu_sequencer_tb;
   // Reference sequence, one quarter a clock edge. A section is the wake-up
   // park, a burst, the park between bursts or one cycle of a held park. The
   // edge that starts the last quarter of a section's last cycle samples both
-  // counts and picks the next section: after a burst a park of off_cycles, or
-  // with off_cycles of zero another burst; after a park a burst of on_cycles;
-  // and a held park whenever that burst would have no cycles. That last
-  // quarter is dead when a burst follows a park. With en low a P quarter walks
-  // through one dead quarter to the park, and everything else goes straight
-  // there, whatever en does next.
+  // counts and picks the next section. A burst is followed by a park of
+  // off_cycles, or by another burst when off_cycles is zero, and a park by a
+  // burst of on_cycles. A burst that would have no cycles is a held park
+  // instead. That last quarter is dead when a burst follows a park. With en
+  // low a P quarter walks through one dead quarter to the park, whatever en
+  // does next, and everything else goes straight there.
   typedef enum {IDLE, WAKE, BURST, REST, HOLD, WALK} mode_t;
 
   mode_t mode = IDLE;
@@ -427,9 +427,9 @@ module dashu_sequencer_tb;
       end
   endtask
 
-  // en low for a while, from a given quarter and offset, with on_cycles 3 and
-  // off_cycles 2; with the reset too, rst_n comes back 50 ns after en, as the
-  // power switch releases it
+  // en low for a while from a given quarter and offset, with on_cycles 3 and
+  // off_cycles 2. With the reset too, rst_n comes back 50 ns after en, as the
+  // power switch would release it.
   task automatic en_low(input string name, input mode_t where, input int where_carrier, input int at,
                         input real offset, input real width, input bit with_reset = 1'b0);
     configure(3, 2, name);
