@@ -20,9 +20,10 @@ xbuf_clk clk clk_src vdd_bench 0 sg13g2_buf_1
 xbuf_rst rst_n rst_src vdd_bench 0 sg13g2_buf_1
 xbuf_en en en_src vdd_bench 0 sg13g2_buf_1
 
-* counts from tie cells: on_cycles 2, off_cycles 1
-xtie_hi hi vdd_bench 0 sg13g2_tiehi
-xtie_lo lo vdd_bench 0 sg13g2_tielo
+* counts from kit buffers on the bench rails: on_cycles 2, off_cycles 1. The
+* tie cells' diode-connected node stopped the transient (timestep too small).
+xtie_hi hi vdd_bench vdd_bench 0 sg13g2_buf_1
+xtie_lo lo 0 vdd_bench 0 sg13g2_buf_1
 
 xseq clk rst_n en
 + lo hi lo lo lo lo lo lo lo lo lo lo
