@@ -641,7 +641,7 @@ module dashu_sequencer_tb;
     $display("P quarters with no dead quarter before them: %0d", dead_before_p);
     $display("N quarters with no dead quarter after a P quarter: %0d", dead_after_p);
     $display("P quarters after en low with no park between: %0d", park_skips);
-    $display("wake-up: first P quarter at most %0.3f clocks after en", wake_worst / PERIOD);
+    $display("wake-up: first P quarter at most %0.3f clocks after en or the reset's release", wake_worst / PERIOD);
     $display("logic.failures = %0d", failures);
     $finish;
   end
