@@ -64,9 +64,10 @@ Pins
      - 
      - Common ground
 
-``on_cycles`` and ``off_cycles`` are static settings. Change them only with
-``en`` low. A 1 kHz train at 20% duty is ``on_cycles`` = 196 and
-``off_cycles`` = 786.
+``on_cycles`` and ``off_cycles`` may be written at any time, synchronous to
+``clk``. They are sampled on the clock edge that starts the last quarter of
+each burst or park, so a burst or park keeps the length it started with. A
+1 kHz train at 20% duty is ``on_cycles`` = 196 and ``off_cycles`` = 786.
 
 Operating conditions
 --------------------

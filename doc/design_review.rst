@@ -302,6 +302,116 @@ corner the row names. Runs named here are listed in the README.
        specification's 10 uA would still hold at three times the simulated
        share.
      - Listed in signoff/pending.
+   * - R18
+     - The README's test command failed in a fresh shell: the flow script
+       needed ``FLOW_HOME``, which only .ci/run set, and the demo's plot
+       needed gnuplot, which nothing installed.
+     - serious
+     - The Makefile takes the kit and the stock flow from their installed
+       places (/opt/pdk and /opt/orfs/flow) unless the environment names
+       others, sets ``PDK``, and installs Tcl, tcllib and gnuplot from
+       Debian where they are missing. flow/run.tcl falls back to the same
+       flow. The README's set-up opens with ``make demo`` and ``make test``,
+       and .ci/run calls ``make test``.
+     - @R18@
+   * - R19
+     - ``on_cycles`` written from 0 to non-zero in the last quarter of a
+       held park: the park's end was decided from ``on_zero`` on the edge
+       into that quarter and again on the edge out of it, so ``phase_n``
+       fell and ``phase_p`` rose on the same edge (0.41 ns apart at the
+       gates at ss_hot, P turning on hard at 0 V). It failed on the RTL,
+       yosys's netlist and the routed netlist.
+     - serious
+     - Both counts are sampled once, on the edge that starts the last
+       quarter of a burst or park, which loads the next section into the
+       ``burst`` and ``count`` registers. The last quarter of a park is dead
+       exactly when ``burst`` holds a burst, and P also waits for the dead
+       quarter in the ``phase_n`` register, so a count that changes at its
+       sampling edge can cost a P quarter but never the dead one.
+     - Logic bench (signoff): 198 cases write the counts 0.5 ns after each
+       quarter's edge, mid-quarter and 0.5 ns before its end, in every
+       quarter of a held park, the wake-up park, the first and last cycle
+       of a burst, the last cycle of a park and a continuous wave, and the
+       reference checks a dead quarter before and after every P quarter.
+       Run r19-before (the new bench on the old RTL and its routed
+       netlist): 4449 failures in 36 cases, among them 9 cases of P with no
+       dead quarter after N. Run r19-after: 0 failures on the RTL and the
+       routed netlist.
+   * - R20
+     - ``en`` low for one clock, as seen in a P quarter, gave P, dead, P
+       with no N between.
+     - minor
+     - Design fix rather than a minimum low time. Once the synchroniser
+       sees ``en`` low the sequencer goes back to its reset state, from a
+       P quarter through one dead quarter, and P comes again only after a
+       new wake-up park. In the macro a low ``en`` also resets the
+       sequencer and closes the isolation, but a glitch too short to trip
+       the supply-good flag can still reach the synchroniser, so the logic
+       must be safe on its own. The walk's dead quarter already holds
+       "park" as the next section, so the fix costs no flop.
+     - Logic bench (signoff): 63 cases of ``en`` low for 1, 2 and 3 clocks
+       at every burst quarter and offset, 1 ns across the end of each
+       quarter and 10 ns inside it, in the park's last cycle and the
+       wake-up park, and together with ``rst_n``. Run r19-before: 6 cases
+       of P after a low ``en`` with no park between. Run r19-after: 0.
+   * - R22
+     - ``model_agreement`` cannot tell a lossy model: with no gate or bias
+       energy the model was 1.28 points off, with 10 mΩ switches 2.15, both
+       inside 3.
+     - minor
+     - The model bench also prints the model's supply power and fundamental
+       power against its own transistor run, as errors in percent.
+     - Own rows ``model_supply_power`` (``model.supply_error_pct``) and
+       ``model_output_power`` (``model.pout_error_pct``), each at most 2%
+       at tt and printed at every corner (signoff). Run model-r22-tt:
+       0.057% and 0.060%.
+   * - R23
+     - The model's 1 kHz train ran its own copy of the sequence, so a
+       sequencer slip never reached it.
+     - minor
+     - The model instantiates ip/dashu_sequencer.sv on its own 3.928 MHz
+       clock, resets and enables it, and frames its carrier cycles from the
+       P quarters that the RTL gives.
+     - tests/model.test case model-5 (bursts of two cycles every three,
+       the first P quarter 5.5 clocks after the start, as the RTL puts
+       them). Own row ``model_train_zvs`` (``model.train_first_zvs_us`` at
+       most 12 us, every corner, signoff). Run model-r22-tt: 8.656 us for
+       each of the three bursts.
+   * - R24
+     - With Rm 20% low the node overshoots its rail through the body diode
+       before each turn-on, and the power post script stopped ("no clear
+       on-interval") where an independent reading gave 93.8% and a turn-on
+       voltage of −7%.
+     - serious
+     - The turn-on voltage is signed, negative where the diode holds the
+       node past the switch's own rail. Ron is fitted only on samples where
+       the node has settled (slew at most 2 V/us), so the capacitive spike
+       of such a turn-on, which set the old reference peak, is left out.
+     - Known-answer test power-post-diode in tests/measure.test (node 7%
+       above vhv and 4% below ground before turn-on, a current spike of
+       three times the motional peak): −7% and −4%, Ron 2.0 and 1.5 Ω. The
+       previous script fails it. ``make load-power`` with
+       tests/cases/load_rm_low.txt (run rm-low-tt, outside CI): 93.90%,
+       16.73 mW, turn-on −7.09% and third harmonic −12.41 dBc at vhv 3.3 V,
+       and 93.76%, 13.80 mW, −7.03% and −12.42 dBc at 3.0 V. Note that the
+       third harmonic of such a transducer lies only 0.4 dB inside the
+       specification's −12 dBc.
+   * - R28
+     - The documents stated device voltages without citing the kit's
+       rating, a netlist comment called the lengths rated for 3.6 V, runs
+       named in the documents were missing from the run table, "extracted"
+       named a view where only the bridge is drawn, a fixed failure was
+       still called open, and the crossings table referred to a plan
+       section outside the project.
+     - minor
+     - The datasheet cites the SG13G2 Process Specification, sections 2.4
+       and 2.5 (|VGS| up to 3.3 V at 27 C for L of at least 0.6 um NMOS
+       and 0.5 um PMOS). The bias netlist's comment is corrected, the view
+       is called "bridge extracted", doc/failures.rst and the crossings
+       table's text are mended, and every run named in doc/ is in the
+       README's run table.
+     - Read once more against the README's run table at the release
+       (@R28@).
 
 The sequencer's power-down share
 --------------------------------
