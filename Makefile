@@ -84,6 +84,40 @@ layout-png: layout
 	xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) layout/dashu_bridge_png.tcl
 	test -s doc/dashu_bridge_layout.png
 
+# the bridge's checks outside CI: RC extraction of its loop resistance
+# against the merged capacitance-only netlist, and the kit's density,
+# latch-up and antenna decks on the GDS that Magic writes. Both write into
+# build/ only; the sign-off itself stays on capacitance.
+KIT_DRC := python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+BRIDGE_GDS := build/layout/dashu_bridge.gds
+
+.PHONY: bridge-rc bridge-density bridge-latchup bridge-antenna
+bridge-rc: extracted
+	mkdir -p build/rc
+	sed -e '/^extracted = /d' -e 's/^parasitics = "c"$$/parasitics = "rc"/' -e '/^\[\[bench\]\]/,$$d' \
+	  signoff/dashu_bridge.toml > build/rc/bridge_rc.toml
+	grep -q '^parasitics = "rc"$$' build/rc/bridge_rc.toml
+	printf '%s\n' '[[bench]]' 'name = "loop"' 'deck = "layout/bridge_rc.sp"' >> build/rc/bridge_rc.toml
+	sed -e 's/^\.subckt dashu_bridge /.subckt dashu_bridge_c /' -e 's/^\.ends dashu_bridge$$/.ends dashu_bridge_c/' \
+	  build/merged/dashu_bridge.spice > build/rc/dashu_bridge_c.spice
+	grep -q '^\.subckt dashu_bridge_c ' build/rc/dashu_bridge_c.spice
+	signoff sim build/rc/bridge_rc.toml loop --corner tt --samples 0
+
+bridge-density: layout
+	mkdir -p build/drc
+	$(KIT_DRC) --path=$(BRIDGE_GDS) --topcell=dashu_bridge --run_dir=build/drc/density --mp=1 --density_thr=1 \
+	  --density_only > build/drc/density.log 2>&1 || true
+	grep -E '(Area|Density %) *=|Violated rules' build/drc/density.log | sed 's/^.*: //'
+	grep -q 'Density %' build/drc/density.log
+
+bridge-latchup: layout
+	mkdir -p build/drc
+	$(KIT_DRC) --path=$(BRIDGE_GDS) --topcell=dashu_bridge --run_dir=build/drc/latchup --mp=1 --table=latchup
+
+bridge-antenna: layout
+	mkdir -p build/drc
+	$(KIT_DRC) --path=$(BRIDGE_GDS) --topcell=dashu_bridge --run_dir=build/drc/antenna --mp=1 --antenna_only
+
 # Icarus copy of the kit's cell models, for the sequencer's benches and co-simulation
 .PHONY: cells
 cells: build/cells/sg13g2_cells.v
