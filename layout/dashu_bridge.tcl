@@ -5,8 +5,8 @@
 # supply, and double rings (an NWell isolator to vhv round the N array, a
 # p+ isolator to vss round the P array) separate the two arrays and both
 # from the final inverters. Every ring carries Metal1 to Metal5 along its
-# whole length, about 0.015 ohm/um, so no point of a ring is more than about
-# 1 ohm from its supply.
+# whole length, about 0.016 ohm/um, so no point of a ring is more than about
+# 1.3 ohm from its supply.
 
 # Loop resistance, by hand, at the typical sheet and via resistances of the
 # SG13G2 Process Specification (sections 2.13 and 2.14), each segment
