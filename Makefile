@@ -86,7 +86,7 @@ layout-png: layout
 
 # the bridge's checks outside CI: RC extraction of its loop resistance
 # against the merged capacitance-only netlist, and the kit's density,
-# latch-up and antenna decks on the GDS that Magic writes. Both write into
+# latch-up and antenna decks on the GDS that Magic writes. They write into
 # build/ only; the sign-off itself stays on capacitance.
 KIT_DRC := python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 BRIDGE_GDS := build/layout/dashu_bridge.gds
