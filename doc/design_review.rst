@@ -213,9 +213,9 @@ corner the row names. Runs named here are listed in the README.
        in the extraction, so their resistance must be estimated by hand.
      - minor
      - Buses sized on TopMetal1 and TopMetal2 within the kit's current
-       density rule (below).
-     - Hand estimate below: worst path 0.095 Ω with vias, 6.6% of the N
-       switch's Ron at tt, against 10% allowed.
+       density rule.
+     - The first estimate (6.6% of Ron) counted half the loop. R27 and the
+       section on the loop resistance below replace it.
    * - L2
      - Magic extracts the bridge as 572 fingers, and a power run on that
        netlist took 6 min against 30 s, which put CI out of its budget.
@@ -396,6 +396,48 @@ corner the row names. Runs named here are listed in the README.
        and 93.76%, 13.80 mW, −7.03% and −12.42 dBc at 3.0 V. Note that the
        third harmonic of such a transducer lies only 0.4 dB inside the
        specification's −12 dBc.
+   * - R25
+     - The output devices at the pad carried single guard rings 3.6 um apart
+       (the P array's NWell to the N array's p+ ring), tied only along
+       their outer sides through 0.16 um Metal1 (about 38 Ω and 23 Ω at
+       mid-length).
+     - serious
+     - Double rings between the arrays, as the SG13G2 Layout Rules ask for
+       the n- and p-channel devices of output buffers (section 7.2.1,
+       Latch-up Protection on Output Buffers, items 4 and 5). Each array
+       keeps its own inner ring, the N array gets an outer NWell isolator
+       ring tied to vhv and the P array an outer p+ isolator ring tied to
+       vss. Every ring carries Metal1 to Metal5 along its whole length, and
+       no point of a ring lies more than about 1.3 Ω from its supply.
+     - The kit's latch-up deck (``make bridge-latchup``, run rings-latchup)
+       and antenna deck (run rings-antenna) find nothing, the kit's full
+       DRC finds nothing (run rings-drc), and signoff's DRC and LVS pass
+       in every ``signoff run signoff/dashu_bridge.toml`` (run rings-signoff
+       and CI). The guideline itself is read, not checked by a deck.
+   * - R26
+     - TopMetal1 density of the bridge was 73.05% against the kit's 70%
+       maximum, which chip fill cannot lower.
+     - minor
+     - TopMetal1 comb fingers narrowed to 3.9 um under 4 um of TopMetal2,
+       and the vhv spine moved to TopMetal2.
+     - The kit's density deck (``make bridge-density``, run rings-density):
+       TopMetal1 66.26%, TopMetal2 67.00%, Metal2 to Metal5 at most 43.8%
+       (maximum 60%), Activ 42.16% (maximum 55%). Metal1 is 20.19%, under
+       its 35% minimum (M1.j), which chip fill raises.
+   * - R27
+     - The bus estimate L1 counted half the loop. The full loop was
+       0.119 Ω (P, 8.4%) and 0.192 Ω (N, 13.3%) by hand, and 0.141 and
+       0.192 Ω by Magic's RC extraction.
+     - minor
+     - TopMetal2 stacked on every comb finger, taller buses, Metal2 columns
+       along the whole finger in every unit, five rows of TopVia1, and the
+       supply ports moved to the middle of the cell's top (vhv) and bottom
+       (vss) edges. The cell grew from 12,535 to 14,893 um².
+     - Hand estimate at typical resistances 0.048 Ω (P, 3.4%) and 0.101 Ω
+       (N, 7.0%), and Magic's RC extraction 0.075 Ω (5.3%) and 0.136 Ω
+       (9.5%), run rings-rc (``make bridge-rc``, outside CI). At the kit's
+       maximum resistances the N loop is 12.3% of Ron at tt (section on the
+       loop resistance below).
    * - R28
      - The documents stated device voltages without citing the kit's
        rating, a netlist comment called the lengths rated for 3.6 V, runs
@@ -507,16 +549,41 @@ same comparison gave differences of at most 0.04 point of efficiency and
 state moves along a line in the pre-run, and the bench then uses the
 one-mode extrapolation (state_fit = 1 in its output).
 
-Buses of the drawn bridge
--------------------------
+Loop resistance of the drawn bridge
+-----------------------------------
 
-Extraction is capacitance only, so this hand estimate is the record of the
-buses' resistance. Sheet resistances are the maxima of the kit's process
-specification (TopMetal1 0.021 Ω/sq, TopMetal2 0.0145 Ω/sq, both together
-0.0086 Ω/sq), and the current-density limits are 15 mA/um (TopMetal1) and
-16 mA/um (TopMetal2). Each of the seven comb fingers a side carries a
-seventh of the 35 mA peak, and the effective squares weight each segment by
-the square of the current it carries.
+The sign-off extracts capacitance only, so the switches' loop resistance
+(the drain and source buses with their vias, from the cell's supply and
+``out`` ports to the devices) is recorded twice: by hand, and by Magic's RC
+extraction in ``make bridge-rc`` outside CI. Sheet and via resistances are
+the typical values of the SG13G2 Process Specification, sections 2.13 and
+2.14, because the comparison is with Ron at tt, and current densities are
+checked against section 2.15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer or via
+     - Typical
+   * - TopMetal1
+     - 0.018 Ω/sq
+   * - TopMetal2
+     - 0.011 Ω/sq
+   * - Metal1
+     - 0.110 Ω/sq
+   * - Metal2 to Metal5
+     - 0.088 Ω/sq
+   * - Contact
+     - 17 Ω each
+   * - Via1 to Via4
+     - 9 Ω each
+   * - TopVia1
+     - 2.2 Ω each
+   * - TopVia2
+     - 1.1 Ω each
+
+Each segment is weighted by the square of the current it carries at the
+35 mA peak.
 
 .. list-table::
    :header-rows: 1
@@ -525,63 +592,74 @@ the square of the current it carries.
      - Metal
      - Width (um)
      - Length (um)
-     - Squares
-     - Ω
+     - P (Ω)
+     - N (Ω)
      - mA/um
-   * - out bus
+   * - vhv bus, fed at its centre
      - TopMetal1 and 2
-     - 10
-     - 84
-     - 3.2
-     - 0.028
-     - 3.5
-   * - out fingers, P side (7)
-     - TopMetal1
-     - 4.3
-     - 64
-     - 4.1 each
-     - 0.012
-     - 1.2
-   * - out fingers, N side (7)
-     - TopMetal1
-     - 4.3
-     - 19
-     - 0.8 each
-     - 0.002
-     - 1.2
-   * - vhv bus
-     - TopMetal1 and 2
-     - 10
-     - 104
-     - 2.6
-     - 0.023
-     - 3.5
-   * - vhv fingers (7)
-     - TopMetal1
-     - 4.3
-     - 59
-     - 3.9 each
-     - 0.012
-     - 1.2
-   * - vss bus
-     - TopMetal1 and 2
-     - 10
-     - 113
-     - 2.6
-     - 0.023
-     - 3.5
-   * - vss fingers (7)
-     - TopMetal1
-     - 4.3
-     - 16
-     - 1.0 each
+     - 14
+     - 2 × 36
      - 0.003
-     - 1.2
+     - 
+     - 1.1
+   * - vss bus, fed at its centre
+     - TopMetal1 and 2
+     - 18 (TopMetal2 22.4)
+     - 2 × 36
+     - 
+     - 0.002
+     - 0.9
+   * - supply fingers (7), with TopVia2
+     - TopMetal1 and 2
+     - 3.9 and 4.0
+     - 56 (P), 11 (N)
+     - 0.006
+     - 0.006
+     - 1.3
+   * - units, per net, contact to TopVia1
+     - 
+     - 
+     - 
+     - 0.023
+     - 0.076
+     - via1 0.02 mA, TopVia1 0.13 mA
+   * - out fingers (7), with TopVia2
+     - TopMetal1 and 2
+     - 3.9 and 4.0
+     - 56 (P), 11 (N)
+     - 0.006
+     - 0.006
+     - 1.3
+   * - out bus
+     - TopMetal1 16, TopMetal2 24.9
+     - 16 and 24.9
+     - 85
+     - 0.011
+     - 0.011
+     - 1.4
+   * - Loop
+     - 
+     - 
+     - 
+     - 0.048
+     - 0.101
+     - 
 
-The P switch's paths are 0.040 Ω (out) and 0.035 Ω (vhv), the N switch's
-0.030 Ω (out) and 0.026 Ω (vss), all under 3% of Ron at tt (1.42 Ω P, 1.44 Ω
-N). The via stacks add about 0.065 Ω a net on the N side (13 units of 66
-via1, 200 each of via2 to via4 and 16 TopVia1, at the maximum via
-resistance) and 0.020 Ω on the P side, so the worst path, N to out, is
-0.095 Ω, 6.6% of Ron. The Metal2 straps carry 0.58 mA/um, a via1 0.05 mA
-and a TopVia1 0.17 mA.
+One unit's 0.49 Ω a net is 0.111 Ω of contacts, 0.016 Ω of Metal1 and Metal2
+column, 0.074 Ω of via1, 0.078 Ω of via2, 0.082 Ω of via3 and via4, 0.02 Ω
+of Metal5 spread and 0.110 Ω of TopVia1, so the N loop, with 13 units
+against the P side's 42, is set by its units' contacts and via stacks.
+
+The full loop is 0.048 Ω for the P switch and 0.101 Ω for the N switch by
+hand, 3.4% and 7.0% of Ron at tt (1.42 Ω P, 1.44 Ω N). Magic's RC
+extraction (run rings-rc) gives 0.075 and 0.136 Ω, 5.3% and 9.5%, higher
+because it treats the wide buses pessimistically. It holds each switch on at
+DC with 35 mA through it, in the RC and the merged capacitance-only netlists
+at once, and divides the difference of the port-to-port voltages by the
+current. The same deck on the previous drawing gave the review's 0.141 and
+0.192 Ω. At the kit's maximum sheet and via resistances the hand figures
+become 0.077 Ω (P) and 0.178 Ω (N), and the N loop is then 12.3% of Ron at
+tt, or 8.8% of the 2.02 Ω it has at ss_hot, where the maximum resistances
+belong. Meeting 10% on Magic's figure needs the supply pads at the middle of
+the cell's top and bottom edges, where the ports now sit. A variant with the
+supply ports at the right edge extracted at 0.159 Ω (N, 11.0%).
