@@ -360,3 +360,53 @@ at ff_hot, and signoff refused it: a row that fails without the fault can
 catch nothing. The own row ``powerdown_clock`` now holds the running clock's
 part of the share (clock running less clock stopped), the current the clock
 gate is there for, and the fault is aimed at it.
+
+Sequencer: a park ended twice
+-----------------------------
+
+The end of a held park was decided from ``on_zero`` on the edge into its
+last quarter and again on the edge out of it. A count written from 0 to
+non-zero between the two dropped the dead quarter, so ``phase_n`` fell and
+``phase_p`` rose on the same edge (run r19-before). Both counts are now
+sampled once, on the edge into the last quarter of a burst or park, which
+loads the next section into its registers, and P also waits for the dead
+quarter held in ``phase_n``.
+
+Sequencer: a short low on the enable went back into the burst
+-------------------------------------------------------------
+
+The dead quarter that the walk from a P quarter takes on a low ``en``
+looked like the last quarter of a park with a zero count, so an ``en`` that
+came back after one clock went straight into P. That quarter now holds a
+park as the next section, so the sequencer always returns to its reset
+state and wakes again through the park.
+
+Sequencer transient stopped on a tie cell
+-----------------------------------------
+
+The first ``make sequencer-tran`` on the routed netlist of the new sequencer
+stopped at 7.26 us with "timestep too small" at a tie cell's inner node
+(run seq-tran-1), after the phase figures had been measured. The counts now
+come from kit buffers on the bench rails, as the host would drive them, and
+the run completes (run seq-tran-2).
+
+Layout: gate straps shorted to the rings
+----------------------------------------
+
+In the first drawing of the double rings, ``gp`` and ``gn`` were shorted to
+vhv and vss, because the Metal2 gap in each ring was placed on the wrong
+side of the gate strap that crosses it. The gap now takes the strap's own
+position. Three spacing slips in the new ring bands (M1.e, M2.b against the
+generator's gate pads, and V2.b to V4.b where two via arrays overlapped) were
+each mended by moving one band edge or via end.
+
+Layout: a bus that measured worse
+---------------------------------
+
+An ``out`` bus of TopMetal2 alone on via islands extracted at 0.211 Ω, more
+than the bus it replaced, and splitting the TopVia2 bands into patches also
+raised Magic's figure. Magic reads wide buses about 2.5 times higher than
+the hand estimate. Keeping TopMetal1 under the bus with one continuous
+TopVia2 band, taller buses, TopMetal2 on the comb fingers and the supply
+ports at the middle of the top and bottom edges brought the N loop to
+0.136 Ω (run rings-rc).
