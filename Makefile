@@ -5,11 +5,29 @@ BENCH ?= power
 CORNER ?= tt
 SIGNOFF_JOBS ?=
 
-.PHONY: test unit signoff sim demo settle shunt clean
+# the kit and the stock flow where the machine image installs them, unless
+# the environment names others
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+PDK := ihp-sg13g2
+export PDK_ROOT FLOW_HOME PDK
 
-test: unit signoff
+.PHONY: test unit signoff sim demo settle shunt clean tools plot-tools
 
-unit:
+test: tools unit signoff
+
+# Debian packages, installed where missing: Tcl with tcltest and tcllib for
+# every script, gnuplot for the plots
+APT := apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq
+
+tools:
+	@echo 'package require tcltest; package require json' | tclsh >/dev/null 2>&1 || { $(APT) tcl tcllib; }
+	@echo 'package require tcltest; package require json' | tclsh >/dev/null
+
+plot-tools: tools
+	@command -v gnuplot >/dev/null || { $(APT) gnuplot-nox; }
+
+unit: tools
 	tclsh tests/measure.test
 	tclsh tests/model.test
 
@@ -25,7 +43,7 @@ sim: extracted cosim
 
 # burst bench at tt, then a plot of the switch node, both gates and the
 # motional current
-demo: extracted cosim
+demo: plot-tools extracted cosim
 	signoff sim $(CONFIG) burst --corner tt
 	tclsh scripts/burst_plot.tcl build/signoff/dashu.sim.burst/spec/burst/tt/burst.dat doc/burst_tt.png
 
@@ -71,7 +89,6 @@ crossings: cosim
 	exit $$(cat build/crossings.status)
 
 # the drawn bridge (build/layout), and its picture in doc/
-PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout extracted layout-png
@@ -93,6 +110,40 @@ extracted: layout
 layout-png: layout
 	xvfb-run -a $(subst -dnull,-d XR,$(MAGIC)) layout/dashu_bridge_png.tcl
 	test -s doc/dashu_bridge_layout.png
+
+# the bridge's checks outside CI: RC extraction of its loop resistance
+# against the merged capacitance-only netlist, and the kit's density,
+# latch-up and antenna decks on the GDS that Magic writes. They write into
+# build/ only; the sign-off itself stays on capacitance.
+KIT_DRC := python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+BRIDGE_GDS := build/layout/dashu_bridge.gds
+
+.PHONY: bridge-rc bridge-density bridge-latchup bridge-antenna
+bridge-rc: extracted
+	mkdir -p build/rc
+	sed -e '/^extracted = /d' -e 's/^parasitics = "c"$$/parasitics = "rc"/' -e '/^\[\[bench\]\]/,$$d' \
+	  signoff/dashu_bridge.toml > build/rc/bridge_rc.toml
+	grep -q '^parasitics = "rc"$$' build/rc/bridge_rc.toml
+	printf '%s\n' '[[bench]]' 'name = "loop"' 'deck = "layout/bridge_rc.sp"' >> build/rc/bridge_rc.toml
+	sed -e 's/^\.subckt dashu_bridge /.subckt dashu_bridge_c /' -e 's/^\.ends dashu_bridge$$/.ends dashu_bridge_c/' \
+	  build/merged/dashu_bridge.spice > build/rc/dashu_bridge_c.spice
+	grep -q '^\.subckt dashu_bridge_c ' build/rc/dashu_bridge_c.spice
+	signoff sim build/rc/bridge_rc.toml loop --corner tt --samples 0
+
+bridge-density: layout
+	mkdir -p build/drc
+	$(KIT_DRC) --path=$(BRIDGE_GDS) --topcell=dashu_bridge --run_dir=build/drc/density --mp=1 --density_thr=1 \
+	  --density_only > build/drc/density.log 2>&1 || true
+	grep -E '(Area|Density %) *=|Violated rules' build/drc/density.log | sed 's/^.*: //'
+	grep -q 'Density %' build/drc/density.log
+
+bridge-latchup: layout
+	mkdir -p build/drc
+	$(KIT_DRC) --path=$(BRIDGE_GDS) --topcell=dashu_bridge --run_dir=build/drc/latchup --mp=1 --table=latchup
+
+bridge-antenna: layout
+	mkdir -p build/drc
+	$(KIT_DRC) --path=$(BRIDGE_GDS) --topcell=dashu_bridge --run_dir=build/drc/antenna --mp=1 --antenna_only
 
 # Icarus copy of the kit's cell models, for the sequencer's benches and co-simulation
 .PHONY: cells
@@ -164,7 +215,7 @@ sequencer-tran: sequencer
 
 # the model bench at tt, then a plot of its 1 kHz train, outside CI
 .PHONY: model-plot
-model-plot: extracted
+model-plot: plot-tools extracted
 	signoff sim $(CONFIG) model --corner tt
 	tclsh scripts/model_plot.tcl build/signoff/dashu.sim.model/spec/model/tt/model doc/model_train_tt.png
 
@@ -182,7 +233,7 @@ datasheet-schematic: extracted
 	  signoff sim build/datasheet/datasheet_$$corner.toml power --corner $$corner --schematic --samples 0 || exit 1; \
 	done
 
-datasheet:
+datasheet: plot-tools
 	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) doc/datasheet_template.rst doc/datasheet.rst
 	tclsh scripts/datasheet_plots.tcl build/signoff/dashu/spec/power/tt/power.dat \
 	  build/signoff/dashu/spec/wake/tt/wake_low_after.dat doc/steady_tt.png doc/wake_tt.png
