@@ -15,6 +15,7 @@ set blocks {
     driver  {drivers and bridge}
     power   {shunt array and output stage}
     wake    wake-up
+    power_switch {power switch}
 }
 
 # Configuration
