@@ -121,23 +121,38 @@ In a burst the quarters run P on, dead, N on, dead. Between bursts the
 sequencer parks the bridge low with N held on, so the motional current rings
 down through the NMOS, and a dead quarter always lies between the park and a
 P quarter. ``en`` low drops the reference and holds both switches off at
-once, through gates only. The sequencer then returns to its reset state and
-gates its own clock, so only its two-flop synchroniser sees ``clk``. Hosts
-should drop ``en`` between bursts, because in the middle of a burst the
-motional current rings down through the body diodes for a few microseconds.
+once, through gates only. The sequencer sits on a supply of its own,
+``vdd_seq``, which a header in the power switch block turns off whenever
+``en`` is low, so in power-down neither its leakage nor the running clock
+costs anything. Isolation gates hold its two phases low from the moment
+``en`` falls, and its reset is held until ``vdd_seq`` is back. Hosts should
+drop ``en`` between bursts, because in the middle of a burst the motional
+current rings down through the body diodes for a few microseconds.
 
-On wake-up the reference starts while the synchroniser brings ``en`` into the
-clock domain. The N switch turns on as soon as the reference allows, and the
-first P quarter follows one dead quarter later, five clocks after the first
-clock edge that samples ``en``.
+A low on ``en`` of any length is safe. Once the sequencer sees it, the
+bridge returns to the park (from a P quarter after one dead quarter), and
+the next burst starts with the wake-up park and a full burst count.
+``rst_n`` also goes to the park at once, never to both switches off, and
+the power switch lets ``phase_n`` rise only once ``phase_p`` has been low for
+about 5 ns, so an asynchronous reset in a P quarter cannot turn both
+switches on.
+
+On wake-up the reference starts while the header brings up ``vdd_seq``. The
+sequencer's reset is released once ``vdd_seq`` is within 10% of vdd, within
+100 ns of ``en``, and the synchroniser then brings ``en`` into the clock
+domain. The N switch turns on as soon as the reference allows, and the first
+P quarter follows one dead quarter later, five clocks after the first clock
+edge that samples ``en``.
 
 Electrical characteristics
 --------------------------
 
 Every figure below is from run @run@ (the sign-off of the whole circuit at
-the four corners) unless its view says otherwise. The views are:
+the four corners) unless its view says otherwise. The views are: bridge
 extracted (every analog block as transistors, the output stage as its
-capacitance-only extraction, the sequencer co-simulated in Icarus),
+capacitance-only extraction and the other blocks as schematics with their
+wire estimates, the sequencer co-simulated in Icarus or, in the powerdown
+bench, its routed netlist on the kit's transistor-level cells),
 schematic (the same power bench with the output stage as its schematic, run
 by ``make datasheet-schematic``), bridge (the drawn cell's own sign-off) and
 model (the real-number model, parameterised at the same corner from block
@@ -158,10 +173,10 @@ Wake-up and power-down
 @wake@
 
 The power-down current adds the core's worst case to the sequencer's worst
-idle share. The sequencer's share exceeds the plan's 0.5 uA at ff_hot,
-where its 19 flops alone leak about 0.38 uA and the synchroniser's clock
-adds about 0.29 uA. The specification's limit of 10 uA holds with a wide
-margin.
+share: the power switch's own current with the routed sequencer unpowered
+behind its header, what the running clock delivers into the unpowered
+block, and the count inputs' current. The header's drop is taken while the
+routed sequencer wakes and starts its first burst at 3.928 MHz.
 
 Burst train (model)
 -------------------
@@ -194,7 +209,7 @@ Plots
 
 .. image:: steady_tt.png
 
-The power bench at tt with the extracted bridge: the switch node reaches
+The power bench at tt with the bridge extracted: the switch node reaches
 each rail before its switch turns on.
 
 .. image:: wake_tt.png

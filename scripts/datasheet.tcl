@@ -126,7 +126,8 @@ proc row {label view bench figure condition unit limit} {
             if {$value == $high} { lappend where "max $corner" }
         }
     }
-    return [list $label $view [number $low] $typical [number $high] $unit $limit [join [lsort -unique $where] ", "]]
+    set shown [expr {$view eq "extracted" ? "bridge extracted" : $view}]
+    return [list $label $shown [number $low] $typical [number $high] $unit $limit [join [lsort -unique $where] ", "]]
 }
 
 proc list_table {header rows widths} {
@@ -156,6 +157,8 @@ set electrical [list \
     [row "Efficiency" schematic power efficiency_pct "" % ""] \
     [row "Efficiency" model model efficiency_pct "" % ""] \
     [row "Model efficiency error against the transistors" model model efficiency_error_pp "" points "at most 3 (tt)"] \
+    [row "Model supply power error against the transistors" model model supply_error_pct "" % "at most 2 (tt)"] \
+    [row "Model output power error against the transistors" model model pout_error_pct "" % "at most 2 (tt)"] \
     [row "Fundamental power in Rm" extracted power pout_mw "" mW ""] \
     [row "Fundamental power in Rm" schematic power pout_mw "" mW ""] \
     [row "Fundamental power in Rm" model model pout_mw "" mW ""] \
@@ -179,14 +182,18 @@ set electrical [list \
 
 set wake [list \
     [row "Enable to reference within 5%" extracted wake bias_settle_us "" us "at most 2"] \
+    [row "Enable to sequencer reset release" extracted wake release_ns "" ns "at most 100"] \
     [row "Reference current" extracted wake bias_final_ua "" uA ""] \
     [row "Enable to first edge of out" extracted wake first_edge_us "" us "at most 2"] \
     [row "Enable to first zero-voltage cycle" extracted burst first_zvs_us "" us "at most 25"] \
     [row "Both switches on at wake-up" extracted wake overlap_ns "" ns "0"] \
-    [row "Both switches on, park into burst" extracted burst overlap_ns "" ns "0"] \
+    [row "Both switches on, park into burst and reset in a P quarter" extracted burst overlap_ns "" ns "0"] \
+    [row "Switch node beyond a rail after a reset in a P quarter" extracted burst reset_excursion_v "" V "at most 0.3"] \
+    [row "Header drop, sequencer waking" extracted powerdown header_drop_mv "" mV "at most 50 (ss_cold)"] \
+    [row "Header drop, sequencer waking, 85 C" extracted powerdown header_drop_mv temp_85 mV "at most 50"] \
     [row "Reference 2 us after a vhv ramp" extracted startup iref_pct "" % "at least 90"] \
     [row "Power-down current, both supplies, 85 C" extracted powerdown idd_ua temp_85 uA "at most 10"] \
-    [row "Sequencer's share of it, 85 C" extracted powerdown sequencer_ua temp_85 uA "0.5 (plan)"] \
+    [row "Sequencer's share of it, 85 C" extracted powerdown sequencer_ua temp_85 uA "at most 0.5"] \
     [row "Running clock's part of that share, 85 C" extracted powerdown sequencer_clock_ua temp_85 uA "at most 0.5"] \
     [row "Gate drive left on after power-down, 85 C" extracted powerdown gate_on_v temp_85 V "at most 0.1"] \
 ]
@@ -194,7 +201,7 @@ set wake [list \
 set train [list \
     [row "Average supply power" model model train_supply_mw "" mW ""] \
     [row "Average fundamental power in Rm" model model train_motional_mw "" mW ""] \
-    [row "First zero-voltage cycle after a burst's first edge, worst burst" model model train_first_zvs_us "" us ""] \
+    [row "First zero-voltage cycle after a burst's first edge, worst burst" model model train_first_zvs_us "" us "at most 12"] \
 ]
 
 set voltages [list \
