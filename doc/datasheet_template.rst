@@ -162,10 +162,11 @@ each at its own vhv unless the parameter names 3.0 V, and typ is tt.
 @electrical@
 
 The sequencer's supply power in a continuous burst was simulated on its
-transistor-level netlist outside the sign-off (``make sequencer-power``):
-3.02 uW at tt and 2.30 uW at ss_hot (runs seqpower-tt and seqpower-ss_hot).
-The power bench leaves it out of its total, which moves efficiency by
-0.017 point at tt and 0.015 point at ss_hot.
+routed netlist on the kit's transistor-level cells outside the sign-off
+(``make sequencer-power``): 3.70 uW at tt and 2.90 uW at ss_hot (runs
+seqpower-routed-tt and seqpower-routed-ss_hot). The power bench leaves it
+and the power switch out of its total, which moves efficiency by about
+0.02 point.
 
 Wake-up and power-down
 ----------------------
