@@ -5,7 +5,9 @@ The plan was reviewed before design by reviewers who worked concrete cases
 through it, and fixed after their findings. A second review of the plan added
 case S1, the review of the first whole circuit added R13 to R17, the review
 of the drawn core added L1 to L3, and the review of the sequencer, its
-co-simulation and the model added Q1 to Q6. The table keeps each finding with
+co-simulation and the model added Q1 to Q6. An independent review of the
+drawn core, the sequencer and the model added R18 to R28, and the review of
+the power-gated sequencer added T2 to T4. The table keeps each finding with
 the test or run that covers it and whether that has run. "Signoff" means the
 bench runs in every ``signoff run signoff/dashu.toml``, so in CI, at every
 corner the row names. Runs named here are listed in the README.
@@ -64,14 +66,13 @@ corner the row names. Runs named here are listed in the README.
    * - R5
      - The power-down figure left out the sequencer's clock.
      - serious
-     - Clock gate in the sequencer.
-     - Powerdown bench (signoff): the sequencer's synthesised netlist on the
-       kit's transistor-level cells, reset with ``en`` low and ``clk``
-       running, is added to the core's worst case, and the own row
-       ``powerdown_sequencer`` holds its share to the plan's 0.5 uA at 85 C.
-       fault_clock_gate (the gate bypassed) fails that row. The row itself
-       is unmet at ff_hot, where the flops' leakage alone is most of the
-       budget (Q2, signoff/pending).
+     - First a clock gate in the sequencer. Now the sequencer's whole
+       supply is switched off in power-down (Q2, T2).
+     - Powerdown bench (signoff): the routed sequencer on the kit's
+       transistor-level cells behind the header, with ``en`` low and
+       ``clk`` running or stopped, or vdd lost, is added to the core's worst
+       case, and the own row ``powerdown_sequencer`` holds its share to the
+       plan's 0.5 uA at 85 C: 0.060 uA at ff_hot (run pd-ff_hot).
    * - R6
      - Starting the power bench at the source edge left the motional current
        wrong, so vds_on read anywhere from 0 to 8%.
@@ -118,7 +119,7 @@ corner the row names. Runs named here are listed in the README.
      - Logic bench (signoff) pulses ``rst_n`` in each quarter of a burst and
        checks the park after it. ``rst_n`` is asynchronous, so from a P
        quarter it goes to the park with no dead quarter (Q1). The burst
-       bench does not pulse ``rst_n``.
+       bench pulses ``rst_n`` late in a P quarter (T3).
    * - R11
      - The park went straight to P, so a faster P path overlapped the N
        switch.
@@ -248,19 +249,21 @@ corner the row names. Runs named here are listed in the README.
        is then pulled low by N with up to the motional current flowing, a
        hard edge but no overlap.
      - Logic bench (signoff) exempts this one transition from its
-       dead-quarter check and checks the park after it. Not simulated on
-       transistors.
+       dead-quarter check and checks the park after it. On transistors the
+       burst bench now pulses ``rst_n`` in a P quarter, and the switch block
+       holds ``phase_n`` until ``phase_p`` has been low about 5 ns (T3).
    * - Q2
      - The sequencer's idle share is above the plan's 0.5 uA at ff_hot. Its
        flops leak about 20 nA each there, and the clocked synchroniser and
        clock gate draw about 0.29 uA.
      - minor
-     - Three recorded attempts (below). Meeting 0.5 uA needs the sequence
-       state power-gated in power-down, with only the synchroniser and the
-       ``bias_en`` buffer powered. The specification's 10 uA holds with a
-       wide margin.
-     - Own row ``powerdown_sequencer`` (signoff), listed in signoff/pending
-       with its best figure.
+     - Three recorded attempts (below) showed that no powered sequencer
+       with this state meets 0.5 uA. The whole sequencer is now power-gated
+       by dashu_power_switch: a thick-oxide header to ``vdd_seq``, the
+       ``bias_en`` buffer, a supply-good flag that releases the reset, and
+       isolation of both phases.
+     - Own row ``powerdown_sequencer`` (signoff): 0.060 uA at ff_hot, 85 C
+       (run pd-ff_hot), met at every corner. It left signoff/pending.
    * - Q3
      - d_cosim loads one Icarus a process and cannot restart it after
        ``reset``, so the wake bench's four cases hung after the first.
@@ -298,10 +301,9 @@ corner the row names. Runs named here are listed in the README.
        leaks about 243 nW against about 90 nW, and the clock-tree buffers on
        the free clock would add to the clocked share.
      - minor
-     - None yet. The routed netlist in the powerdown bench is the fix; the
-       specification's 10 uA would still hold at three times the simulated
-       share.
-     - Listed in signoff/pending.
+     - The routed netlist in every bench that simulates the sequencer's
+       cells (R21).
+     - See R21.
    * - R18
      - The README's test command failed in a fresh shell: the flow script
        needed ``FLOW_HOME``, which only .ci/run set, and the demo's plot
@@ -438,6 +440,66 @@ corner the row names. Runs named here are listed in the README.
        (9.5%), run rings-rc (``make bridge-rc``, outside CI). At the kit's
        maximum resistances the N loop is 12.3% of Ron at tt (section on the
        loop resistance below).
+   * - R21
+     - The powerdown and logic benches simulated yosys's netlist, while the
+       routed block adds 51 hold, 13 clock-tree and 36 port buffers and
+       re-maps the logic.
+     - serious
+     - ``make flow`` runs the stock flow before the sign-off, and the logic
+       bench, the reset test and the powerdown bench take its routed
+       netlist (211 cells). The sign-off's flow bench reads the flow's
+       reports and fails on a netlist older than its sources.
+     - Logic bench and reset test on the RTL and the routed netlist
+       (signoff): 0 failures and 0 unknowns in run r19-after and in CI.
+       Powerdown bench (signoff) on the routed netlist behind the header:
+       run pd-routed-ungated, the routed netlist powered as before with no
+       clock gate, drew 4.108 uA at ff_hot with the clock running and
+       1.567 uA stopped. Behind the header (run pd-ff_hot) the share is
+       0.060 uA.
+   * - T2
+     - With ``vdd_seq`` switched off the clock gate draws nothing, patched or
+       not, so fault_clock_gate can no longer fail any row, and the gate has
+       no job.
+     - serious
+     - The clock gate and its fault are gone. The logic's planted fault is
+       fault_dead_quarter: the park goes straight into P.
+     - Own row ``powerdown_clock`` (signoff): the running clock reaches only
+       the unpowered block's input pins, 0.016 uA at ff_hot (run pd-ff_hot).
+       fault_dead_quarter fails ``logic_bench`` (run dq-catch: 6330 failures
+       over the RTL and the routed netlist, 1049 P quarters with no dead
+       quarter before them on each; and in CI).
+   * - T3
+     - Isolation gated by the reset release follows ``rst_n``, so a reset in
+       a burst forces both switches off with the motional current flowing,
+       which reopens R10.
+     - minor
+     - Isolation opens on the latched supply-good flag with ``en`` and
+       closes on ``en`` alone (0.29 to 0.59 ns), never on ``rst_n``. The
+       sequencer's asynchronous reset drops ``phase_p`` and raises
+       ``phase_n`` at the same instant, and the P turn-off path is about
+       0.4 ns slower than the N turn-on path, so the switch block lets
+       ``phase_n`` rise only once ``phase_p`` has been low for 4.9 to 7.7 ns
+       (4.05 ns at the fs 0 C crossing).
+     - Block bench (outside CI, run psw-corners): ``phase_n`` stays within
+       3e-5 V of vdd while ``rst_n`` is low. Burst bench (signoff): ``rst_n``
+       low for 50 ns at 0.8 of a P quarter after about thirty cycles, with
+       ``burst_overlap`` (0 ns) and the own row ``burst_reset_excursion``
+       (at most 0.3 V): 0.044 V at tt and 0.055 V at ss_hot (runs burst-tt
+       and burst-ss_hot). Logic bench (signoff): every falling ``rst_n``
+       gives the park within 1 ps.
+   * - T4
+     - With a release delay the wake bench's worst case is a clock edge just
+       before the release, not the enable, and ``vdd_seq`` carried no load.
+     - minor
+     - Each wake case's clock starts from that case's ``rst_seq_n``, with its
+       first edge 1 ns after the release or one period less 1 ns after it,
+       and ``vdd_seq`` carries 1.8 pF, the routed block's largest
+       capacitance (1.58 pF at ss_cold to 1.81 pF at ff_hot, from the charge
+       into ``vdd_seq`` in the powerdown bench's header deck).
+     - Wake bench (signoff): own row ``release_delay`` (at most 100 ns),
+       54.1 ns at ss_hot, and first edge 1.593 us at ss_hot (runs wake-tt and
+       wake-ss_hot); at most 53.0 ns over the crossings (run
+       crossings-gated).
    * - R28
      - The documents stated device voltages without citing the kit's
        rating, a netlist comment called the lengths rated for 3.6 V, runs
@@ -497,6 +559,16 @@ synchroniser, the clock gate and the buffer stay powered, about 69 nA plus
 the clock's 0.285 uA. The power-down state is the reset state, so nothing
 needs keeping, but the kit has no power-switch or isolation cells, so they
 would be drawn by hand, and the wake-up must still fit in six clocks.
+
+That is what dashu_power_switch does. With the whole sequencer behind its
+header, the share at ff_hot is 0.060 uA (run pd-ff_hot): 0.043 uA of the
+switch block itself, 0.016 uA that the running clock delivers into the
+unpowered block's input pins, and 0.001 uA into the count inputs. The
+header is a thick-oxide PMOS of 1500 um, because a thin one wide enough for
+the drop leaks about 0.4 uA there. Its drop while the routed sequencer wakes
+and starts its first burst is 29.9 mV at ss_cold and 38.4 mV at ss_cold's
+process and supply at 85 C, against 50 mV, and the release follows ``en``
+by at most 54.1 ns.
 
 Settling of the power bench
 ---------------------------

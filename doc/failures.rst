@@ -410,3 +410,50 @@ the hand estimate. Keeping TopMetal1 under the bus with one continuous
 TopVia2 band, taller buses, TopMetal2 on the comb fingers and the supply
 ports at the middle of the top and bottom edges brought the N loop to
 0.136 Ω (run rings-rc).
+
+Power switch: the comparator drew current while awake
+-----------------------------------------------------
+
+The first switch block drew 71 uA with ``en`` high, because the
+supply-good comparator's output reset grounded the pair and current ran
+from the mirror through the pair and the tail back into the pair. The
+output is now held high while the comparator is off, and the set is armed
+late instead. In the same cut the two dividers shared a foot, so 8.5 uA ran
+in power-down from vdd through both dividers into the clamped ``vdd_seq``.
+The feet are now separate.
+
+Power switch: released at 88% of vdd
+------------------------------------
+
+The comparator's low output sits at its tail, about 0.5 V at ff_hot, which
+half turned on the latch's set stack and released the reset at 88% of vdd.
+A skewed inverter now follows the comparator, and the trip point lies
+between 93.7% and 95.9% of vdd at every corner and crossing.
+
+Power switch: both switches on after a reset in a P quarter
+-----------------------------------------------------------
+
+With the isolation in place, ``rst_n`` pulsed in a P quarter gave 0.42 ns
+with both switches on at ss_hot (burst_overlap failed). The sequencer's
+asynchronous reset drops ``phase_p`` and raises ``phase_n`` at the same
+instant, and the P turn-off path is about 0.4 ns slower than the N turn-on
+path. The switch block now lets ``phase_n`` rise only once ``phase_p`` has
+been low for 4.9 to 7.7 ns, which costs nothing in normal running, where a
+dead quarter always comes first.
+
+Powerdown bench: operating point of the unpowered sequencer
+-----------------------------------------------------------
+
+With the routed sequencer behind the closed header, the operating point
+failed at ss_cold and 0 C (gmin and source stepping, then "timestep too
+small"), because the unpowered block's inner nodes float. The two decks
+that hold it set ngspice's ``rshunt`` to 1 Tohm, which puts that resistance
+from every node to ground and adds about a picoampere a node to the
+currents read. The figure is then slightly high, never low.
+
+Power switch bench: step too small at a crossing
+------------------------------------------------
+
+The block bench stopped with "timestep too small" at the ss_hot_bcs
+crossing with a 0.05 ns print step. It now steps 0.1 ns as the other benches
+do, and runs at all 14 crossings (run crossings-switch).
