@@ -315,7 +315,10 @@ corner the row names. Runs named here are listed in the README.
        Debian where they are missing. flow/run.tcl falls back to the same
        flow. The README's set-up opens with ``make demo`` and ``make test``,
        and .ci/run calls ``make test``.
-     - @R18@
+     - ``make demo`` in a clean clone with an empty environment apart from
+       PDK_ROOT and PATH and an empty HOME (run demo-fresh), and ``bash
+       .ci/run``, which calls ``make test``, in the same environment (run
+       gated-8).
    * - R19
      - ``on_cycles`` written from 0 to non-zero in the last quarter of a
        held park: the park's end was decided from ``on_zero`` on the edge
@@ -366,7 +369,8 @@ corner the row names. Runs named here are listed in the README.
      - Own rows ``model_supply_power`` (``model.supply_error_pct``) and
        ``model_output_power`` (``model.pout_error_pct``), each at most 2%
        at tt and printed at every corner (signoff). Run model-r22-tt:
-       0.057% and 0.060%.
+       0.057% and 0.060%; run gated-8, on the redrawn bridge: 0.11% and
+       0.060%.
    * - R23
      - The model's 1 kHz train ran its own copy of the sequence, so a
        sequencer slip never reached it.
@@ -514,8 +518,8 @@ corner the row names. Runs named here are listed in the README.
        is called "bridge extracted", doc/failures.rst and the crossings
        table's text are mended, and every run named in doc/ is in the
        README's run table.
-     - Read once more against the README's run table at the release
-       (@R28@).
+     - Reading. Every run named in doc/ was checked against the README's run
+       table at this release.
 
 The sequencer's power-down share
 --------------------------------

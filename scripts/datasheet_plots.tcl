@@ -38,9 +38,11 @@ set wakeup [join [list \
     "set multiplot layout 2,1" \
     "set key outside right" \
     "set xlabel 'time (us)'" \
-    "set title 'wake-up at tt: enable, park, dead quarter, first P quarter'" \
+    "set title 'wake-up at tt: enable, sequencer supply and reset release, park, dead quarter, first P quarter'" \
     "set ylabel 'V'" \
-    "plot '$wake' skip 1 using (\$1*1e6):2 with lines lc rgb '#444444' title 'bias_en',\
+    "plot '$wake' skip 1 using (\$1*1e6):2 with lines lc rgb '#444444' title 'en',\
+ '' skip 1 using (\$1*1e6):11 with lines lc rgb '#c00000' title 'vdd_seq',\
+ '' skip 1 using (\$1*1e6):10 with lines dt 2 lc rgb '#7f7f7f' title 'rst_seq_n',\
  '' skip 1 using (\$1*1e6):4 with lines lw 2 lc rgb '#6a1b9a' title 'out',\
  '' skip 1 using (\$1*1e6):6 with lines lc rgb '#1a7f37' title 'gp',\
  '' skip 1 using (\$1*1e6):7 with lines lc rgb '#d9730d' title 'gn'" \
