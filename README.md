@@ -69,8 +69,10 @@ corners (tt, ss_cold, ss_hot, ff_hot) for that row.
 
 The release runs `signoff run signoff/dashu_bridge.toml --release` and
 `signoff run signoff/dashu.toml --release` (runs release-bridge and
-release-dashu, 23 December 2026, in the working tree with the project's
-lock beside it) both end SIGNOFF PASS. @RELEASE@
+release-dashu, 23 December 2026, in a working tree with the locked limits
+beside it, so that the lock check compared them) both end SIGNOFF PASS, the
+second with its 34 rows met and its four faults caught. They took 83 s and
+26 min 39 s on six cores.
 
 | Row | Figure | Limit | Worst | Where | tt |
 |---|---|---|---|---|---|
