@@ -282,7 +282,7 @@ the bridge as its merged extraction.
 
 The whole `.ci/run` in a clean clone (drawing, extraction, the stock flow,
 unit tests and both configurations with their five faults) took 21 min 48 s
-on 8 cores (run gated-8) and @GATED2@ on 2 cores with `taskset -c 0,1` (run
+on 8 cores (run gated-8) and 61 min 25 s on 2 cores with `taskset -c 0,1` (run
 gated-2), and both gave the same figures. The plan's budget of 2.5 min a
 power run and 8 min a burst run holds.
 
