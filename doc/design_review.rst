@@ -89,8 +89,9 @@ corner the row names. Runs named here are listed in the README.
        extraction of the bridge (L2).
      - README run table with the measured times. The whole ``.ci/run``,
        both configurations with five faults, the model, the logic bench and
-       the stock flow, took 14 min 52 s on 8 cores (run seq-8) and 47 min 42 s
-       on 2 cores with taskset (run seq-2).
+       the stock flow, took 21 min 48 s on 8 cores (run gated-8) and
+       61 min 25 s on 2 cores with taskset (run gated-2), with the power
+       switch in the wake, burst and powerdown benches.
    * - R8
      - Every on HV gate sees 3.6 V at vhv = 3.6 V.
      - serious
