@@ -6,6 +6,7 @@
 # power deck and its fixture that include it, and variant.toml, the sign-off
 # configuration that runs them with `signoff sim`.
 source [file join [file dirname [info script]] model_measure.tcl]
+source [file join [file dirname [info script]] bench_deck.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: load_variant.tcl CASE.txt FOLDER"
@@ -19,17 +20,10 @@ proc read_text {path} {
     if {![file exists $path]} {
         error "$path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [bench_deck::read_text $path]
 }
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} write_text {} bench_deck::write_text
 
 # changed values
 set changes [dict create]
@@ -90,6 +84,9 @@ set config [read_text [file join $root signoff dashu.toml]]
 set bench [string first {[[bench]]} $config]
 if {$bench < 0} {
     error "signoff/dashu.toml has no bench"
+}
+if {![string match $root/* [file normalize $folder]]} {
+    error "$folder is not inside the project, where signoff looks for the deck"
 }
 set relative [string range [file normalize $folder] [string length $root/] end]
 write_text [file join $folder variant.toml] [string cat [string range $config 0 [expr {$bench - 1}]] \
