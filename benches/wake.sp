@@ -53,8 +53,9 @@ adrive [pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4]
 * capacitance (the largest that the powerdown bench's header deck gives from
 * its charge as it wakes, 1.58 to 1.80 pF over the four corners), the power
 * switch, the core, the load at rest, and the switch node held for the first
-* nanosecond at 0 V when outlow = 1 and at vhv otherwise. Left free, it has no DC path but leakage with both
-* switches off, and the operating point failed at fs and 0 C.
+* nanosecond at 0 V when outlow = 1 and at vhv otherwise. Left free, it has
+* no DC path but leakage with both switches off, and the operating point
+* failed at fs and 0 C.
 .subckt wake_case en rst_n pp_src pn_src rst_seq_n vhv vdd outlow=0
 xbuf_p phase_p_seq pp_src vdd_seq 0 sg13g2_buf_1
 xbuf_n phase_n_seq pn_src vdd_seq 0 sg13g2_buf_1
