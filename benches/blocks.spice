@@ -13,3 +13,4 @@
 .include ../ip/dashu_bias.spice
 .include ../ip/dashu_shunt_cap.spice
 .include ../ip/dashu_power_switch.spice
+.include ../ip/dashu_on_trim.spice

@@ -14,10 +14,11 @@ xbuf_en bias_en en_src vdd_bench 0 sg13g2_buf_1
 xbuf_p phase_p pp_src vdd_bench 0 sg13g2_buf_1
 xbuf_n phase_n pn_src vdd_bench 0 sg13g2_buf_1
 
-xcore bias_en phase_p phase_n out vdd vhv 0 dashu_core
+xcore bias_en phase_p phase_n on_trim0 on_trim1 on_trim2 out vdd vhv 0 dashu_core
 
 * load current meter, then the transducer
 vload out load 0
 xload load 0 dashu_transducer vcm={vcm} vc3={vc3} im={im} i3={i3}
 
+.include trim_pins.spice
 .include blocks.spice

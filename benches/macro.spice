@@ -25,10 +25,11 @@ xbuf_n phase_n_seq pn_src vdd_seq 0 sg13g2_buf_1
 vswitch vdd vdd_switch 0
 xswitch en rst_n phase_p_seq phase_n_seq bias_en vdd_seq rst_seq_n phase_p phase_n vdd_switch 0 dashu_power_switch
 
-xcore bias_en phase_p phase_n out vdd vhv 0 dashu_core
+xcore bias_en phase_p phase_n on_trim0 on_trim1 on_trim2 out vdd vhv 0 dashu_core
 
 * load current meter, then the transducer
 vload out load 0
 xload load 0 dashu_transducer vcm={vcm} vc3={vc3} im={im} i3={i3}
 
+.include trim_pins.spice
 .include blocks.spice

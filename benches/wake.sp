@@ -56,12 +56,12 @@ adrive [pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4]
 * nanosecond at 0 V when outlow = 1 and at vhv otherwise. Left free, it has
 * no DC path but leakage with both switches off, and the operating point
 * failed at fs and 0 C.
-.subckt wake_case en rst_n pp_src pn_src rst_seq_n vhv vdd outlow=0
+.subckt wake_case en rst_n pp_src pn_src rst_seq_n on_trim0 on_trim1 on_trim2 vhv vdd outlow=0
 xbuf_p phase_p_seq pp_src vdd_seq 0 sg13g2_buf_1
 xbuf_n phase_n_seq pn_src vdd_seq 0 sg13g2_buf_1
 xsequencer_supply vdd_seq 0 cparasitic c=1.8p
 xswitch en rst_n phase_p_seq phase_n_seq bias_en vdd_seq rst_seq_n phase_p phase_n vdd 0 dashu_power_switch
-xcore bias_en phase_p phase_n out vdd vhv 0 dashu_core
+xcore bias_en phase_p phase_n on_trim0 on_trim1 on_trim2 out vdd vhv 0 dashu_core
 vload out load 0
 xload load 0 dashu_transducer vcm=0 vc3=0 im=0 i3=0
 
@@ -82,11 +82,12 @@ vsup_hv1 vhv1 0 {vhv}
 vsup_hv2 vhv2 0 {vhv}
 vsup_hv3 vhv3 0 {vhv}
 vsup_hv4 vhv4 0 {vhv}
-xhigh_after en rst_n pp_src1 pn_src1 rst_seq_n1 vhv1 vdd wake_case outlow=0
-xhigh_before en rst_n pp_src2 pn_src2 rst_seq_n2 vhv2 vdd wake_case outlow=0
-xlow_after en rst_n pp_src3 pn_src3 rst_seq_n3 vhv3 vdd wake_case outlow=1
-xlow_before en rst_n pp_src4 pn_src4 rst_seq_n4 vhv4 vdd wake_case outlow=1
+xhigh_after en rst_n pp_src1 pn_src1 rst_seq_n1 on_trim0 on_trim1 on_trim2 vhv1 vdd wake_case outlow=0
+xhigh_before en rst_n pp_src2 pn_src2 rst_seq_n2 on_trim0 on_trim1 on_trim2 vhv2 vdd wake_case outlow=0
+xlow_after en rst_n pp_src3 pn_src3 rst_seq_n3 on_trim0 on_trim1 on_trim2 vhv3 vdd wake_case outlow=1
+xlow_before en rst_n pp_src4 pn_src4 rst_seq_n4 on_trim0 on_trim1 on_trim2 vhv4 vdd wake_case outlow=1
 
+.include trim_pins.spice
 .include blocks.spice
 
 * both latch nodes of both phase shifters low at the start
