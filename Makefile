@@ -64,13 +64,15 @@ shunt:
 	tclsh scripts/shunt_cap.tcl $(UNITS)
 
 # power bench on a transducer with element values changed by a case file,
-# outside CI: make load-power LOAD=tests/cases/load_rm_low.txt CORNER=tt
+# at a trim code, outside CI:
+# make load-power LOAD=tests/cases/load_rm_low.txt CORNER=tt ON_TRIM=0
 LOAD ?= tests/cases/load_rm_low.txt
-LOAD_FOLDER = build/loads/$(basename $(notdir $(LOAD)))
+ON_TRIM ?= 0
+LOAD_FOLDER = build/loads/$(basename $(notdir $(LOAD)))_$(ON_TRIM)
 
 .PHONY: load-power
 load-power: extracted
-	tclsh scripts/load_variant.tcl $(LOAD) $(LOAD_FOLDER)
+	tclsh scripts/load_variant.tcl $(LOAD) $(LOAD_FOLDER) $(ON_TRIM)
 	signoff sim $(LOAD_FOLDER)/variant.toml power --corner $(CORNER) --samples 0
 
 # each block's shortest bench once at the corner crossings, outside CI, then
@@ -152,12 +154,13 @@ cells: build/cells/sg13g2_cells.v
 build/cells/sg13g2_cells.v: scripts/cell_models.tcl
 	tclsh scripts/cell_models.tcl $@
 
-# the sequencer compiled for co-simulation: one copy for the burst bench and
-# four for the wake bench's cases, since d_cosim runs one Icarus a process
+# the sequencer compiled for co-simulation: one copy for the burst bench, two
+# for the interlock bench's cases and four for the wake bench's, since d_cosim
+# runs one Icarus a process
 COSIM_SOURCES := benches/sequencer_cosim.sv ip/dashu_sequencer.sv
 
 .PHONY: cosim
-cosim: build/cosim/sequencer_1.vvp build/cosim/sequencer_4.vvp
+cosim: build/cosim/sequencer_1.vvp build/cosim/sequencer_2.vvp build/cosim/sequencer_4.vvp
 
 build/cosim/sequencer_%.vvp: $(COSIM_SOURCES)
 	mkdir -p build/cosim

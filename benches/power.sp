@@ -44,7 +44,11 @@ vpn pn_src 0 pulse(0 {vdd} {tstate+2*tclk-dly} 0.5n 0.5n {tclk-0.5n} {tper})
 
 .include fixture.spice
 
-.options method=gear reltol=1e-4
+* With the trim at code 4 or more, the operating point with P on failed in
+* gmin and source stepping at vhv 3.0 V. A 1 Tohm shunt on every node lets
+* it converge and adds about a picoampere a node against the milliamperes
+* measured.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save pp_src phase_p phase_n out xcore.xbridge.gp xcore.xbridge.gn vhv vdd i(vsup_hv) i(vsup_dd) i(vload) i(v.xload.vim) xload.m0 xload.m1 xload.m2 xload.t1 xload.t2

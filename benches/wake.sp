@@ -90,11 +90,18 @@ xlow_before en rst_n pp_src4 pn_src4 rst_seq_n4 on_trim0 on_trim1 on_trim2 vhv4 
 .include trim_pins.spice
 .include blocks.spice
 
-* both latch nodes of both phase shifters low at the start
+* Both latch nodes of both phase shifters and both trim outputs start low,
+* the power-down state. With the trim outputs left free the operating point
+* failed at ss_cold, because the two copies hold each other through their
+* break-before-make inputs.
 .ic v(xhigh_after.xcore.phase_p_hv)=0 v(xhigh_after.xcore.xshift_p.out_bar)=0 v(xhigh_after.xcore.phase_n_hv)=0 v(xhigh_after.xcore.xshift_n.out_bar)=0
+.ic v(xhigh_after.xcore.trim_p)=0 v(xhigh_after.xcore.trim_n)=0
 .ic v(xhigh_before.xcore.phase_p_hv)=0 v(xhigh_before.xcore.xshift_p.out_bar)=0 v(xhigh_before.xcore.phase_n_hv)=0 v(xhigh_before.xcore.xshift_n.out_bar)=0
+.ic v(xhigh_before.xcore.trim_p)=0 v(xhigh_before.xcore.trim_n)=0
 .ic v(xlow_after.xcore.phase_p_hv)=0 v(xlow_after.xcore.xshift_p.out_bar)=0 v(xlow_after.xcore.phase_n_hv)=0 v(xlow_after.xcore.xshift_n.out_bar)=0
+.ic v(xlow_after.xcore.trim_p)=0 v(xlow_after.xcore.trim_n)=0
 .ic v(xlow_before.xcore.phase_p_hv)=0 v(xlow_before.xcore.xshift_p.out_bar)=0 v(xlow_before.xcore.phase_n_hv)=0 v(xlow_before.xcore.xshift_n.out_bar)=0
+.ic v(xlow_before.xcore.trim_p)=0 v(xlow_before.xcore.trim_n)=0
 
 .options method=gear reltol=1e-4
 .control

@@ -3,14 +3,15 @@ Design review
 
 The plan was reviewed before design by reviewers who worked concrete cases
 through it, and fixed after their findings. A second review of the plan added
-case S1, the review of the first whole circuit added R13 to R17, the review
-of the drawn core added L1 to L3, and the review of the sequencer, its
-co-simulation and the model added Q1 to Q6. An independent review of the
-drawn core, the sequencer and the model added R18 to R28, and the review of
-the power-gated sequencer added T2 to T4. The table keeps each finding with
-the test or run that covers it and whether that has run. "Signoff" means the
-bench runs in every ``signoff run signoff/dashu.toml``, so in CI, at every
-corner the row names. Runs named here are listed in the README.
+case S1, the review of the first whole circuit added R13 to R17, the review of
+the drawn core added L1 to L3, and the review of the sequencer, its
+co-simulation and the model added Q1 to Q6. An independent review of the drawn
+core, the sequencer and the model added R18 to R28, and the review of the
+power-gated sequencer and the duty-ratio trim added T1 to T5. The table keeps
+each finding with the test or run that covers it and whether that has run.
+"Signoff" means the bench runs in every ``signoff run signoff/dashu.toml``, so
+in CI, at every corner the row names. Runs named here are listed in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -505,6 +506,33 @@ corner the row names. Runs named here are listed in the README.
        54.1 ns at ss_hot, and first edge 1.593 us at ss_hot (runs wake-tt and
        wake-ss_hot); at most 53.0 ns over the crossings (run
        crossings-gated).
+   * - T1
+     - The trim holds P's falling edge while an asynchronous reset, or a
+       10 ns low on ``en``, in a P quarter turns N on at once: at code 4
+       about 50 ns with both switches on at about 1.1 A, at code 7 at the
+       slow corner 120 ns at 0.7 A. The dead-time budget assumed that the
+       sequencer always leaves a dead quarter.
+     - serious
+     - Break before make in ``dashu_on_trim``: each copy's rising edge
+       waits until the other copy's output has been low for 2.0 to 3.3 ns,
+       which covers the P path turning off up to 0.4 ns after the N path
+       turns on. In normal running the other output fell a dead quarter
+       earlier, so no edge waits.
+     - Block bench ``on_trim`` (signoff): own row ``trim_interlock`` (at
+       least 1 ns), N's output 2.13 ns after P's at tt and 2.02 to 3.30 ns
+       over the corners when both phases swap at once at code 7 (run
+       trim-corners). Interlock bench (signoff): own row ``trim_overlap``
+       at code 7 with ``rst_n`` low at 0.8 of a P quarter and ``en`` low for
+       10 ns at half of one, 0 ns at every corner. N's gate comes on 1.9 to
+       3.0 ns after P's goes off after the reset and 9 to 24 ns after it
+       after the short low, with P held 76 to 114 ns (run
+       interlock-corners). fault_trim_interlock, the start gate no longer
+       reading ``busy``, gives 68 to 100 ns of overlap (run interlock-fault,
+       and in CI). The short low on ``en`` also drops ``en_hv`` for a moment,
+       so the drivers take P off 11 to 15 ns after the edge and P comes back
+       on 32 to 53 ns after it, while the trim still holds it, with ``out``
+       at 3.12 V on 3.3 V at tt and 2.71 V on 3.0 V at ss_hot: one P edge at
+       up to 10% of vhv, at a short low on ``en`` only.
    * - R28
      - The documents stated device voltages without citing the kit's
        rating, a netlist comment called the lengths rated for 3.6 V, runs

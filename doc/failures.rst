@@ -457,3 +457,52 @@ Power switch bench: step too small at a crossing
 The block bench stopped with "timestep too small" at the ss_hot_bcs
 crossing with a 0.05 ns print step. It now steps 0.1 ns as the other benches
 do, and runs at all 14 crossings (run crossings-switch).
+
+On-time trim: steps a quarter too long, and a long first step
+--------------------------------------------------------------
+
+The first cut timed its hold with 100 kohm and 184 fF units and sent code 0
+around the timing node. At tt (run trim-cut-1) each step was 15.7 ns against
+12.7 ns and the first one 20.3 ns. The sense inverter switches at about 0.45
+of vdd, so the node falls by ln(1/0.45) = 0.8 time constants rather than
+ln 2, and the node's own 36 fF with the three gates of the hold path fell on
+the first step alone. The resistor is now 50 kohm with 300 fF units, and code
+0 runs through the same path with the node discharged at once, so the gates
+are common to every code and only the node's capacitance remains. The first
+unit is smaller by half of that, which splits it between the odd and even
+steps: 11.4 to 13.9 ns at tt (run trim-cut-2).
+
+On-time trim: operating point failed at ss_cold
+-----------------------------------------------
+
+An unselected code unit sat behind an open transmission gate with no DC
+path, and at 0 C the block bench's operating point failed in gmin and source
+stepping (run trim-cut-2). A small NMOS then held each unselected unit at vss
+(run trim-cut-3), and the units are now switched as below, where an
+unselected unit is shorted across itself.
+
+On-time trim: uneven steps at ss_cold
+-------------------------------------
+
+With the units switched at the timing node's side, the transmission gates
+are nearly off at mid-rail at 1.08 V and 0 C, so the four-unit bank lagged
+the node and the steps that add it were long: 12.2 to 17.0 ns at ss_cold
+(run trim-cut-3) against the 17.1 ns bound. Each bank is now switched at its
+bottom plate by an NMOS with the whole of vdd as gate drive, and an
+unselected unit is shorted across by a small transmission gate that carries
+no current: 13.3 to 16.1 ns at ss_cold (run trim-corners).
+
+Power bench: operating point failed at trim codes of 4 and more
+---------------------------------------------------------------
+
+With the trim in the core, the power deck's operating point, which starts in
+a P quarter, failed at vhv 3.0 V and tt for codes 4 and 7 (gmin and source
+stepping, then "timestep too small", on a transducer with Cm 2% high; run
+cm-high2-7). Every node went to NaN after warnings from the trim's rppd. The
+same block converged alone with P high, and with an ideal resistor in the
+deck it converged only through source stepping, so the whole deck sits near
+the edge of what the homotopy solves. A small PMOS that held the resistor's
+lower end at vdd while the node charged did not help there, and it broke the
+block bench's operating point at ss_cold, so it was taken out. The power deck
+sets ngspice's ``rshunt`` to 1 Tohm, as the powerdown decks
+do, and converges at codes 0, 2, 4 and 7 (code 7 through source stepping).

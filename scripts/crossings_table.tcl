@@ -16,6 +16,7 @@ set blocks {
     power   {shunt array and output stage}
     wake    wake-up
     power_switch {power switch}
+    on_trim {on-time trim}
 }
 
 # Configuration

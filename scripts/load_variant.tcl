@@ -1,18 +1,25 @@
 # Power bench on a transducer with some element values changed, outside CI
 #
-# Usage: tclsh scripts/load_variant.tcl CASE.txt FOLDER
+# Usage: tclsh scripts/load_variant.tcl CASE.txt FOLDER [CODE]
 # CASE.txt holds lines "element value" (c0, rm, lm, cm, r3, l3, c3) and
 # # comments. FOLDER gets the transducer with those values, copies of the
 # power deck and its fixture that include it, and variant.toml, the sign-off
-# configuration that runs them with `signoff sim`.
+# configuration that runs them with `signoff sim`. CODE (0 to 7, default 0)
+# is the on-time trim the deck copy runs.
 source [file join [file dirname [info script]] model_measure.tcl]
 source [file join [file dirname [info script]] bench_deck.tcl]
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: load_variant.tcl CASE.txt FOLDER"
+if {[llength $argv] ni {2 3}} {
+    puts stderr "usage: load_variant.tcl CASE.txt FOLDER \[CODE\]"
     exit 2
 }
-lassign $argv case folder
+lassign $argv case folder code
+if {$code eq ""} {
+    set code 0
+}
+if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+    error "the trim code '$code' is not one of 0 to 7"
+}
 set root [file dirname [file dirname [file normalize [info script]]]]
 set benches [file join $root benches]
 
@@ -72,11 +79,18 @@ write_text [file join $folder blocks.spice] $text
 file copy -force [file join $benches fixture.spice] [file join $benches power.sp] $folder
 foreach {path pattern} [list [file join $folder blocks.spice] {(?n)^\.include transducer\.spice$} \
         [file join $folder fixture.spice] {(?n)^\.include blocks\.spice$} \
+        [file join $folder fixture.spice] {(?n)^\.include trim_pins\.spice$} \
         [file join $folder power.sp] {(?n)^\.include fixture\.spice$}] {
     if {![regexp $pattern [read_text $path]]} {
         error "[file tail $path] no longer has the include that the copy relies on"
     }
 }
+file copy -force [file join $benches trim_pins.spice] $folder
+
+# the code, set after the fixture because ngspice keeps a parameter's last
+# definition
+set deck [file join $folder power.sp]
+write_text $deck [regsub {(?n)^\.include fixture\.spice$} [read_text $deck] ".include fixture.spice\n.param on_trim=$code"]
 
 # configuration: the sign-off's, with the power bench alone. The turn-on
 # voltage is negative where the body diode holds the node past its rail.
@@ -93,4 +107,4 @@ write_text [file join $folder variant.toml] [string cat [string range $config 0 
     "\[\[bench\]\]\nname = \"power\"\ndeck = \"$relative/power.sp\"\n" \
     "post = \"tclsh scripts/power_post.tcl\"\n" \
     "as_printed = \[\"vds_on_pct\", \"vds_on_p_pct\", \"vds_on_n_pct\"\]\n"]
-puts "[file tail $case]: [join [lmap {name value} $changes {format {%s %s} $name $value}] {, }] in $folder"
+puts "[file tail $case]: [join [lmap {name value} $changes {format {%s %s} $name $value}] {, }], trim code $code, in $folder"

@@ -317,6 +317,58 @@ test powerdown-header-two "two header cases fail" -body {
         [file join $cases sequencer_stopped_pins.dat] [file join $cases header_a.dat] [file join $cases header_b.dat]
 } -result 1
 
+# Interlock bench: gate timing about rst_n and a short low on en in a P
+# quarter. P's gate turns off 1.333 ns into its ramp and N's turns on 0.667 ns
+# into its own, and the enable case's P gate also drops from 10 to 30 ns, so
+# its hold is the last turn-off, not the first.
+test interlock-post-held "hold, gap and quarter position of both cases with the interlock at work" -body {
+    set f [figures interlock_post.tcl [file join $cases interlock_reset_held.dat] \
+        [file join $cases interlock_enable_held.dat]]
+    set offset [expr {100 * 3e-9 * 3.928e6}]
+    list [near [dict get $f p_hold_reset_ns] 91.333 0.02] [near [dict get $f gap_reset_ns] 2.333 0.02] \
+        [near [dict get $f p_hold_enable_ns] 93.333 0.02] [near [dict get $f gap_enable_ns] 11.333 0.02] \
+        [near [dict get $f reset_quarter_pct] [expr {80 + $offset}] 0.02] \
+        [near [dict get $f enable_quarter_pct] [expr {50 + $offset}] 0.02] \
+        [dict get $f cycles_before_reset] [dict get $f cycles_before_enable] \
+        [dict get $f overlap_reset_ns] [dict get $f overlap_enable_ns] [dict get $f overlap_ns]
+} -result {1 1 1 1 1 1 1 1 0 0 0}
+
+foreach {name reset enable overlap_reset overlap_enable worst} {
+    reset-only interlock_reset_overlap.dat interlock_enable_held.dat 40.667 0 40.667
+    enable-only interlock_reset_held.dat interlock_enable_overlap.dat 0 60.667 60.667
+    enable-larger interlock_reset_overlap.dat interlock_enable_overlap.dat 40.667 60.667 60.667
+    reset-larger interlock_reset_overlap_long.dat interlock_enable_overlap.dat 80.667 60.667 80.667
+} {
+    test interlock-post-$name "overlap of each case, negative gaps and the larger overlap ($name)" -body {
+        set f [figures interlock_post.tcl [file join $cases $reset] [file join $cases $enable]]
+        set gap_reset [expr {$overlap_reset > 0 ? -$overlap_reset : 2.333}]
+        set gap_enable [expr {$overlap_enable > 0 ? -$overlap_enable : 11.333}]
+        list [near [dict get $f overlap_reset_ns] $overlap_reset 0.1] \
+            [near [dict get $f overlap_enable_ns] $overlap_enable 0.1] \
+            [near [dict get $f gap_reset_ns] $gap_reset 0.02] [near [dict get $f gap_enable_ns] $gap_enable 0.02] \
+            [near [dict get $f overlap_ns] $worst 0.1]
+    } -result {1 1 1 1 1}
+}
+
+foreach {name reset enable} {
+    dead-quarter interlock_reset_dead.dat interlock_enable_held.dat
+    n-quarter interlock_reset_held.dat interlock_enable_n_quarter.dat
+    first-quarter interlock_reset_first.dat interlock_enable_held.dat
+    short-hold interlock_reset_short.dat interlock_enable_held.dat
+    no-n interlock_reset_no_n.dat interlock_enable_held.dat
+    no-phase interlock_reset_no_phase.dat interlock_enable_held.dat
+    swapped interlock_enable_held.dat interlock_reset_held.dat
+    garbled interlock_reset_held.dat garbled_number.dat
+    missing interlock_reset_held.dat no_such_file.dat
+} {
+    test interlock-post-fail-$name "a run with $name fails" -body {
+        fails interlock_post.tcl [file join $cases $reset] [file join $cases $enable]
+    } -result 1
+}
+test interlock-post-one-file "a single case fails" -body {
+    fails interlock_post.tcl [file join $cases interlock_reset_held.dat]
+} -result 1
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

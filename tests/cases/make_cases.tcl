@@ -538,3 +538,133 @@ header_case header_late_release.dat {0.030 2e-3} {0.012 1.2e-3} 300e-9
 header_case header_no_p.dat {0.030 2e-3} {0.012 1.2e-3} 140e-9 5e-6
 header_case header_no_supply.dat {0.030 2e-3} {0.012 1.2e-3} 140e-9 1.5e-6 \
     {time en clk release phase supply iblock}
+
+# Interlock bench cases
+#
+# The enable rises at 0.1 us and the bridge runs from 1 us, each P quarter's
+# phase rising through half its level 3 ns ahead of its gate and every gate
+# edge a 2 ns ramp. The event (rst or en low) comes in the P quarter of
+# cycle `cycle`, `position` quarters after its start. From the event, P's
+# gate starts to turn off after hold ns and N's gate starts to turn on after
+# n_on ns and stays on. With glitch, P's gate is also off from 10 to 30 ns,
+# as the drivers' own enable drops it. A gate counts as on past 1 V of drive
+# on 3 V, which is 0.667 ns into a turn-on ramp and 1.333 ns into a turn-off
+# ramp, so the known answers are:
+#   p_hold = hold + 1.333 ns, gap = n_on - hold - 0.667 ns, and
+#   overlap = hold - n_on + 0.667 ns where N comes first.
+# The node sits at half the supply in the dead quarters, which no figure reads.
+
+# Share of a 2 ns ramp up from a and down from b at t, 0 to 1.
+proc interlock_on {t a b} {
+    set ramp 2e-9
+    if {$t < $a || $t >= $b + $ramp} {
+        return 0.0
+    }
+    if {$t < $a + $ramp} {
+        return [expr {($t - $a) / $ramp}]
+    }
+    if {$t < $b} {
+        return 1.0
+    }
+    return [expr {1.0 - ($t - $b) / $ramp}]
+}
+
+proc interlock_case {name event cycle position hold n_on {glitch 0} {columns {}}} {
+    global supply period
+    set quarter [expr {$period / 4}]
+    set t0 1e-6
+    set at [expr {$t0 + $cycle * $period + $position * $quarter}]
+    set width [expr {$event eq "rst" ? 50e-9 : 10e-9}]
+
+    # on intervals of each gate and of the phase
+    set p_intervals {}
+    set n_intervals {}
+    set phases {}
+    for {set index 0} {$index <= $cycle} {incr index} {
+        set pt [expr {$t0 + $index * $period}]
+        set nt [expr {$pt + $period / 2}]
+        if {$pt + $quarter <= $at} {
+            lappend p_intervals [list $pt [expr {$pt + $quarter}]]
+            lappend phases [list [expr {$pt - 4e-9}] [expr {$pt - 4e-9 + $quarter}]]
+        } elseif {$glitch} {
+            lappend p_intervals [list $pt [expr {$at + 10e-9}]] [list [expr {$at + 30e-9}] [expr {$at + $hold}]]
+            lappend phases [list [expr {$pt - 4e-9}] [expr {$at + 2e-9}]]
+        } else {
+            lappend p_intervals [list $pt [expr {$at + $hold}]]
+            lappend phases [list [expr {$pt - 4e-9}] [expr {$at + 2e-9}]]
+        }
+        if {$nt + $quarter <= $at} {
+            lappend n_intervals [list $nt [expr {$nt + $quarter}]]
+        } elseif {$nt <= $at} {
+            lappend n_intervals [list $nt Inf]
+        }
+    }
+    if {$n_on ne ""} {
+        lappend n_intervals [list [expr {$at + $n_on}] Inf]
+    }
+
+    # 1 ns steps, and 0.1 ns steps aligned on the event about it
+    set times {}
+    for {set t 0.0} {$t < $at - 2e-9} {set t [expr {$t + 1e-9}]} {
+        lappend times $t
+    }
+    for {set step -20} {$step <= 1500} {incr step} {
+        lappend times [expr {$at + $step * 0.1e-9}]
+    }
+    for {set t [expr {$at + 151e-9}]} {$t <= $at + 250e-9} {set t [expr {$t + 1e-9}]} {
+        lappend times $t
+    }
+
+    set rows {}
+    foreach t $times {
+        set en [expr {$t < 0.1e-6 ? 0.0 : ($t < 0.102e-6 ? 1.2 * ($t - 0.1e-6) / 2e-9 : 1.2)}]
+        set low [expr {1.2 * [interlock_on $t [expr {$at - 1e-9}] [expr {$at - 1e-9 + $width}]]}]
+        set rst 1.2
+        if {$event eq "rst"} {
+            set rst [expr {1.2 - $low}]
+        } else {
+            set en [expr {$en - $low}]
+        }
+        set p 0.0
+        foreach interval $p_intervals {
+            set p [expr {max($p, [interlock_on $t {*}$interval])}]
+        }
+        set n 0.0
+        foreach interval $n_intervals {
+            set n [expr {max($n, [interlock_on $t {*}$interval])}]
+        }
+        set phase 0.0
+        foreach interval $phases {
+            set phase [expr {max($phase, 1.2 * [interlock_on $t {*}$interval])}]
+        }
+        set out [expr {$supply * (0.5 + 0.5 * ($p - $n))}]
+        lappend rows [list $t $en $rst $phase $out [expr {$supply * (1 - $p)}] [expr {$supply * $n}] $supply]
+    }
+    set header {time en rst phase out gp gn vhv}
+    if {[llength $columns]} {
+        set keep [lmap column $columns {lsearch $header $column}]
+        set header $columns
+        set rows [lmap row $rows {lmap index $keep {lindex $row $index}}]
+    }
+    write_table $name $header $rows
+}
+
+# held: the interlock at work, N on 2.333 ns (reset) and 11.333 ns (enable)
+# after P's last turn-off. overlap: N on 40.667 ns (reset), 80.667 ns
+# (reset, long) and 60.667 ns (enable, N coming after the glitch) before it.
+interlock_case interlock_reset_held.dat rst 1 0.8 90e-9 93e-9
+interlock_case interlock_enable_held.dat en 1 0.5 92e-9 104e-9 1
+interlock_case interlock_reset_overlap.dat rst 1 0.8 90e-9 50e-9
+interlock_case interlock_reset_overlap_long.dat rst 1 0.8 90e-9 10e-9
+interlock_case interlock_enable_overlap.dat en 1 0.5 92e-9 32e-9 1
+
+# cases that must fail: rst_n in the dead quarter after P, en in the N
+# quarter, rst_n in the first P quarter with no whole cycle before it, a P
+# hold of 3 ns (the code never reached the trim), N never turning on, and a
+# reset case without the phase column
+interlock_case interlock_reset_dead.dat rst 1 1.5 90e-9 93e-9
+interlock_case interlock_enable_n_quarter.dat en 1 2.5 92e-9 104e-9
+interlock_case interlock_reset_first.dat rst 0 0.8 90e-9 93e-9
+interlock_case interlock_reset_short.dat rst 1 0.8 3e-9 6e-9
+interlock_case interlock_reset_no_n.dat rst 1 0.8 90e-9 {}
+interlock_case interlock_reset_no_phase.dat rst 1 0.8 90e-9 93e-9 0 {time en rst out gp gn vhv}

@@ -248,7 +248,7 @@ Other targets:
 | `make bridge-rc` | the bridge's loop resistance from Magic's RC extraction, outside CI |
 | `make bridge-density`, `make bridge-latchup`, `make bridge-antenna` | the kit's density, latch-up and antenna decks on the bridge, outside CI |
 | `make cells` | an Icarus copy of the kit's cell models, without their specify blocks |
-| `make cosim` | the sequencer compiled for d_cosim, one copy and four |
+| `make cosim` | the sequencer compiled for d_cosim, one, two and four copies |
 | `make flow` | the sequencer through the stock OpenROAD flow (build/flow); `make flow-png` draws it |
 | `make sequencer` | the routed sequencer's transistor netlist on the kit's cells |
 | `make logic` | the sequencer's Icarus testbench and reset test on the RTL and the routed netlist |
