@@ -30,6 +30,7 @@ plot-tools: tools
 unit: tools
 	tclsh tests/measure.test
 	tclsh tests/model.test
+	tclsh tests/trim.test
 
 # every configuration in signoff/, the drawn bridge first
 signoff: extracted cosim flow sequencer
@@ -51,7 +52,7 @@ demo: plot-tools extracted cosim
 # start, the reference for the bench's own start (R13), outside CI
 settle:
 	mkdir -p build/settle
-	sed -e 's/^let settle = 3$$/let settle = 30/' -e 's/^let restate = 1$$/let restate = 0/' \
+	sed -e 's/^let settle = 4$$/let settle = 30/' -e 's/^let restate = 1$$/let restate = 0/' \
 	  -e 's|^.include fixture.spice$$|.include ../../benches/fixture.spice|' benches/power.sp > build/settle/power30.sp
 	grep -q '^let settle = 30$$' build/settle/power30.sp
 	grep -q '^let restate = 0$$' build/settle/power30.sp

@@ -1,7 +1,7 @@
 Dashu power bench: steady state into the transducer from a stated state
 *
 * A five-cycle pre-run gives the phase-to-switch delay and the motional
-* fixed point. The run starts from it, settles three cycles and writes four
+* fixed point. The run starts from it, settles four cycles and writes four
 * for scripts/power_post.tcl.
 
 .param tclk={1/3.928meg}
@@ -52,7 +52,7 @@ vpn pn_src 0 pulse(0 {vdd} {tstate+2*tclk-dly} 0.5n 0.5n {tclk-0.5n} {tper})
 .control
 set num_threads=1
 save pp_src phase_p phase_n out xcore.xbridge.gp xcore.xbridge.gn vhv vdd i(vsup_hv) i(vsup_dd) i(vload) i(v.xload.vim) xload.m0 xload.m1 xload.m2 xload.t1 xload.t2
-let settle = 3
+let settle = 4
 let restate = 1
 
 * pre-run from the ideal state

@@ -30,7 +30,10 @@ vpn pn_src 0 {vdd*nfreeze}
 * the routed sequencer's capacitance on vdd_seq, as in the burst bench
 xsequencer_supply vdd_seq 0 cparasitic c=1.8p
 
-.options method=gear reltol=1e-4
+* The operating point with the phases frozen failed at ss_cold once the trim
+* pair was in the core. A 1 Tohm shunt on every node lets it converge, as in
+* the sequencer's decks, and reads the idle current a few pA high.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

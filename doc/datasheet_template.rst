@@ -47,6 +47,11 @@ Pins
      - input
      - vdd
      - Carrier cycles of park between bursts. Zero is continuous wave
+   * - ``on_trim[2:0]``
+     - input
+     - vdd
+     - On-time trim code, static while ``en`` is high. Each step lengthens
+       both phases by about 12.7 ns. Zero is the untrimmed 25% phase
    * - ``out``
      - output
      - vhv
@@ -105,10 +110,11 @@ Operating conditions
 The load is the transducer's Van Dyke model: static capacitance 1.388 nF,
 motional branch 31.88 ohm, 100 uH and 286 pF, and a third-harmonic branch
 with 95.64 ohm, 100 uH and 31.78 pF. The shunt array is sized for exactly
-this load. The tuning rests on the motional capacitance: in simulation at tt
-a motional capacitance 2% low raised the turn-on voltage to 9.3% of vhv and
-4% low to 21.6% (run r14 in the README), so the transducer's tolerance must be held to about 2% until a
-duty-ratio trim exists.
+this load. With the trim at code 0 the tuning rests on the motional
+capacitance: in simulation at tt a motional capacitance 2% low raised the
+turn-on voltage to 9.3% of vhv and 4% low to 21.6% (run r14 in the README).
+The duty-ratio trim below restores the swing for a transducer whose
+resonance lies above the stated one.
 
 Corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, 0 C), ss_hot
 (1.08 V, 3.0 V, 85 C) and ff_hot (1.32 V, 3.6 V, 85 C), with the kit's

@@ -506,3 +506,39 @@ lower end at vdd while the node charged did not help there, and it broke the
 block bench's operating point at ss_cold, so it was taken out. The power deck
 sets ngspice's ``rshunt`` to 1 Tohm, as the powerdown decks
 do, and converges at codes 0, 2, 4 and 7 (code 7 through source stepping).
+
+On-time trim: the pair doubled the cost of every whole-circuit bench
+--------------------------------------------------------------------
+
+The first trim had 48 transistors a copy, in plain gates (an input
+inverter, a NOR with an inverter for the start, a NOR3 for code 0, a NOR and
+an inverter at the output). With the pair in the core, the core went from 80
+transistors with its bench buffers to 188, and a power run from about 39 s to
+85 to 107 s on a loaded machine (the trim bench's runs at tt, ss_hot and
+ff_hot), which put CI past its budget. The start is now one NAND of the
+phase and the delayed idle signal, the output one NAND of the start and the
+sense output, and code 0's fast discharge a stack of three devices on the
+code complements that the block makes anyway: 34 transistors a copy, with
+the same budgets met at every corner (run trim-lean).
+
+Power bench: a mismatch sample and ff_hot not settled
+-----------------------------------------------------
+
+After the trim went into the core, the whole sign-off run (run trim-first)
+stopped the power bench's post at tt sample 15 and at ff_hot with its own
+settling check (0.37 point in the last cycle). In both the fixed-point fit
+of the pre-run had missed, and the run started with the first N turn-on at
+-13% and was still converging, by about half each cycle. The trim's 0.3 ns
+and its new devices moved the pre-run's trajectories and every sample's
+mismatch draws, so these are new draws on which the fit misses rather than a
+fault of the trim. The bench now settles four cycles instead of three, which
+costs about 8% more simulated time, and the check is unchanged: ff_hot
+settles and gives 2.86% (run check-ff_hot).
+
+Powerdown bench: operating point at ss_cold
+-------------------------------------------
+
+The powerdown bench's core deck, whose phases are frozen in a quarter,
+failed its operating point at ss_cold with the trim pair in the core (run
+trim-first). It now sets ngspice's ``rshunt`` to 1 Tohm, as the sequencer's
+decks do, which reads the idle current a few pA high, never low.

@@ -2,39 +2,35 @@
 .subckt dashu_on_trim in other code0 code1 code2 out vdd vss
 
 * break before make
-* busy stays high until the other copy's output has been low for 3 to 6 ns,
-* which covers the P path turning off up to 0.4 ns after the N path turns on
-* at ss_hot. In every sequence but a reset or a short low on en, the other
-* output fell a dead quarter earlier, so the rising edge never waits.
+* idle rises 2 to 3 ns after the other copy's output falls, which covers the
+* P path turning off up to 0.4 ns after the N path turns on at ss_hot. In
+* every sequence but a reset or a short low on en, the other output fell a
+* dead quarter earlier, so the rising edge never waits.
 xidle_p idle other vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1          ; weak, idle rises slowly
 xidle_n idle other vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; falls at once
 xidle_c vss idle vss vss sg13_hv_nmos w=2u l=2u ng=1              ; about 20 fF, thick oxide so it does not leak
-xbusy_p busy idle vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
-xbusy_n busy idle vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1
 
-* start = in and not busy
-xin_b_p in_b in vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
-xin_b_n in_b in vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1
-xstart_p1 start_x in_b vdd vdd sg13_lv_pmos w=1.68u l=0.13u ng=1  ; two in series, twice the width
-xstart_p2 start busy start_x vdd sg13_lv_pmos w=1.68u l=0.13u ng=1
-xstart_n1 start in_b vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1
-xstart_n2 start busy vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1
-xstart_b_p start_b start vdd vdd sg13_lv_pmos w=1.68u l=0.13u ng=1 ; drives the timing node's switches
-xstart_b_n start_b start vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1
+* start_b = not (in and idle)
+xstart_p1 start_b in vdd vdd sg13_lv_pmos w=1.68u l=0.13u ng=1    ; drives the timing node's switches and the output gate
+xstart_p2 start_b idle vdd vdd sg13_lv_pmos w=1.68u l=0.13u ng=1
+xstart_n1 start_b in start_x vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ; two in series, twice the width
+xstart_n2 start_x idle vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1
 
 * timing node
-* Charged to vdd while start is high, discharged through the resistor once
-* it falls. The foot is off while charging, so the resistor carries no
-* static current. Once hold_b rises the snap device pulls the node to vss,
-* so the sense switches once and a dip of vdd against vss cannot turn the
-* hold back on. Code 0 takes the same path with the node discharged at
-* once, so the gate delays are common to every code and only the node's own
-* capacitance adds to the first step.
+* Charged to vdd while in is high, discharged through the resistor once it
+* falls. The foot is off while charging, so the resistor carries no static
+* current. Once hold_b rises the snap device pulls the node to vss, so the
+* sense switches once and a dip of vdd against vss cannot turn the hold back
+* on. Code 0 takes the same path with the node discharged at once, so the
+* gate delays are common to every code and only the node's own capacitance
+* adds to the first step.
 xcharge timing start_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2      ; recharges 2.1 pF within a few ns
 xslope timing foot vss rppd w=0.5u l=96u                           ; 50 kohm
 xfoot foot start_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2          ; about 1 kohm, small against the resistor
 xsnap timing hold_b foot vss sg13_lv_nmos w=1u l=0.13u ng=1
-xfast timing none foot vss sg13_lv_nmos w=2u l=0.13u ng=1          ; code 0: the node falls within a fraction of a ns
+xfast0 timing code0_b fast_x vss sg13_lv_nmos w=2u l=0.13u ng=1    ; code 0: the node falls within a fraction of a ns
+xfast1 fast_x code1_b fast_y vss sg13_lv_nmos w=2u l=0.13u ng=1
+xfast2 fast_y code2_b foot vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * code capacitors
 * 300 fF units switched at the bottom plate, where the NMOS has the whole of
@@ -70,26 +66,13 @@ xunit6 timing bank2 cap_cmim w=14.2u l=14.2u
 xsense_p hold_b timing vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1       ; long, limits the current while the node ramps
 xsense_n hold_b timing vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1     ; switches near half of vdd
 
-* code 0
-xany_p1 any_x1 code0 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1     ; nor of the code bits
-xany_p2 any_x2 code1 any_x1 vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
-xany_p3 none code2 any_x2 vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
-xany_n1 none code0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xany_n2 none code1 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xany_n3 none code2 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-
-xhold_p hold hold_b vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
-xhold_n hold hold_b vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1
-
-* out = start or hold
-xout_b_p1 out_b_x start vdd vdd sg13_lv_pmos w=1.68u l=0.13u ng=1
-xout_b_p2 out_b hold out_b_x vdd sg13_lv_pmos w=1.68u l=0.13u ng=1
-xout_b_n1 out_b start vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1
-xout_b_n2 out_b hold vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1
-xout_p out out_b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1        ; the kit buf_1's output stage
-xout_n out out_b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+* out = in, or the hold while the timing node is high
+xout_p1 out start_b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1      ; the kit buf_1's output stage
+xout_p2 out hold_b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xout_n1 out start_b out_x vss sg13_lv_nmos w=1.5u l=0.13u ng=1     ; two in series, twice the width
+xout_n2 out_x hold_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * internal wires: the timing node spans the units and the resistor
 xwire_timing timing vss cparasitic c=10f
-xwire_out_b out_b vss cparasitic c=2f
+xwire_start_b start_b vss cparasitic c=2f
 .ends dashu_on_trim

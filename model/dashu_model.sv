@@ -3,9 +3,10 @@
 // Each switch is its on-resistance when on and its leakage when off, with a body diode (a fixed drop and a
 // slope) to its own rail. Together they drive the switch-node capacitance (transducer C0, switch drains and
 // shunt array) and the transducer's two series branches. A switch follows its phase after the delays
-// measured on the transistors, each gate edge draws the energy measured there, and the reference and the
-// shifters draw a constant current. The phases come from the chip's own sequencer RTL on a 3.928 MHz
-// clock, and every parameter comes from the file that the model bench writes.
+// measured on the transistors, the on-time trim's at the code in use ahead of the shifter's and driver's,
+// each gate edge draws the energy measured there, and the reference, the shifters and the trim pair draw
+// a constant current. The phases come from the chip's own sequencer RTL on a 3.928 MHz
+// clock, and every parameter comes from the file that the model or trim bench writes.
 
 `timescale 1ns / 1fs
 
@@ -32,6 +33,7 @@ module dashu_model;
   real delay_p_on, delay_p_off, delay_n_on, delay_n_off;
   real gate_p_on, gate_p_off, gate_n_on, gate_n_off;
   real i_bias, i_shift_hv, i_shift_vdd;
+  real trim_rise_p, trim_fall_p, trim_rise_n, trim_fall_n, i_trim;
 
   // run
   logic ready = 1'b0;
@@ -62,7 +64,7 @@ module dashu_model;
     integer file, count;
     logic [8*16-1:0] name;
     real value;
-    logic [29:0] seen;
+    logic [34:0] seen;
 
     seen = '0;
     file = $fopen(path, "r");
@@ -102,6 +104,11 @@ module dashu_model;
           "i_bias":       begin i_bias = value;       seen[27] = 1'b1; end
           "i_shift_hv":   begin i_shift_hv = value;   seen[28] = 1'b1; end
           "i_shift_vdd":  begin i_shift_vdd = value;  seen[29] = 1'b1; end
+          "trim_rise_p":  begin trim_rise_p = value;  seen[30] = 1'b1; end
+          "trim_fall_p":  begin trim_fall_p = value;  seen[31] = 1'b1; end
+          "trim_rise_n":  begin trim_rise_n = value;  seen[32] = 1'b1; end
+          "trim_fall_n":  begin trim_fall_n = value;  seen[33] = 1'b1; end
+          "i_trim":       begin i_trim = value;       seen[34] = 1'b1; end
           default: $fatal(1, "unknown parameter %s in %s", name, path);
         endcase
       end else if (count != -1 && name != '0) begin
@@ -113,6 +120,9 @@ module dashu_model;
     if (ron_p <= 0 || ron_n <= 0 || roff_p <= 0 || roff_n <= 0 || diode_res_p <= 0 || diode_res_n <= 0 ||
         c0 + c_drain + c_array <= 0 || lm <= 0 || cm <= 0 || l3 <= 0 || c3 <= 0)
       $fatal(1, "a resistance, inductance or capacitance in %s is not positive", path);
+    if (trim_rise_p + delay_p_on < 0 || trim_fall_p + delay_p_off < 0 || trim_rise_n + delay_n_on < 0 ||
+        trim_fall_n + delay_n_off < 0)
+      $fatal(1, "a phase-to-switch delay in %s is negative", path);
   endtask
 
   function automatic integer open_output(input string plusarg);
@@ -200,11 +210,11 @@ module dashu_model;
     end
   end
 
-  // switches after the measured phase-to-gate delays
-  always @(posedge phase_p) switch_p <= #(1.0e9 * delay_p_on) 1'b1;
-  always @(negedge phase_p) switch_p <= #(1.0e9 * delay_p_off) 1'b0;
-  always @(posedge phase_n) switch_n <= #(1.0e9 * delay_n_on) 1'b1;
-  always @(negedge phase_n) switch_n <= #(1.0e9 * delay_n_off) 1'b0;
+  // switches after the trim's and the measured phase-to-gate delays
+  always @(posedge phase_p) switch_p <= #(1.0e9 * (trim_rise_p + delay_p_on)) 1'b1;
+  always @(negedge phase_p) switch_p <= #(1.0e9 * (trim_fall_p + delay_p_off)) 1'b0;
+  always @(posedge phase_n) switch_n <= #(1.0e9 * (trim_rise_n + delay_n_on)) 1'b1;
+  always @(negedge phase_n) switch_n <= #(1.0e9 * (trim_fall_n + delay_n_off)) 1'b0;
 
   // Node and load
   //
@@ -252,7 +262,7 @@ module dashu_model;
     step_cm = h / cm;
     step_l3 = h / l3;
     step_c3 = h / c3;
-    p_static = vhv * (i_bias + i_shift_hv) + vdd * i_shift_vdd;
+    p_static = vhv * (i_bias + i_shift_hv) + vdd * (i_shift_vdd + i_trim);
     rotate_cos = $cos(2.0 * PI * STRIDE * STEP_NS / (4.0 * CLOCK_NS));
     rotate_sin = $sin(2.0 * PI * STRIDE * STEP_NS / (4.0 * CLOCK_NS));
     phasor_cos = 1.0;

@@ -60,8 +60,10 @@ proc bench_deck::expand {path supplied {depth 0}} {
     return $lines
 }
 
-# Runs one deck in folder NAME under $SIGNOFF_DIR; an ngspice error fails
-proc bench_deck::run {deck name} {
+# Runs one deck in folder NAME under $SIGNOFF_DIR; an ngspice error fails.
+# TRANSFORM, a command prefix, gets the expanded deck's lines and returns
+# the lines to run.
+proc bench_deck::run {deck name {transform {}}} {
     global env
     foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
         if {![info exists env($variable)] || $env($variable) eq ""} {
@@ -81,6 +83,9 @@ proc bench_deck::run {deck name} {
     file mkdir $folder
     write_text [file join $folder .spiceinit] $spiceinit
     set lines [expand $deck [supplied $env(SIGNOFF_NETLIST)]]
+    if {[llength $transform]} {
+        set lines [{*}$transform $lines]
+    }
     set text [join [concat [lrange $lines 0 0] \
         [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"] [lrange $lines 1 end]] \n]
     write_text [file join $folder run.sp] $text

@@ -219,7 +219,33 @@ set logic [list \
     [row "Timing derate, early and late" routed flow derate_pct none % "at least 5"] \
 ]
 
+# Trim: each code's extension of the falling edge at every corner, the mean
+# of the two copies
+set trim_rows {}
+foreach code {0 1 2 3 4 5 6 7} {
+    set cells [list $code]
+    set p [values extracted on_trim extension_p${code}_ns ""]
+    set n [values extracted on_trim extension_n${code}_ns ""]
+    foreach corner $corners {
+        lappend cells [number [expr {0.5 * ([dict get $p $corner] + [dict get $n $corner])}]]
+    }
+    lappend trim_rows $cells
+}
+set trim_steps [list \
+    [row "Step from one code to the next, shortest" extracted on_trim step_min_ns "" ns "at least 8.255"] \
+    [row "Step from one code to the next, longest" extracted on_trim step_max_ns "" ns "at most 17.145"] \
+    [row "Code 0, phase to trim output, rising" extracted on_trim code0_rise_ns "" ns "at most 2"] \
+    [row "Code 0, phase to trim output, falling" extracted on_trim code0_fall_ns "" ns "at most 2"] \
+    [row "Rising-edge delay, P copy less N copy" extracted on_trim rise_match_ns "" ns "at most 0.5"] \
+    [row "Dead time left at code 7" extracted on_trim dead_min_ns "" ns "at least 120"] \
+    [row "Break before make, N after P at a swap" extracted on_trim interlock_ns "" ns "at least 1"] \
+    [row "Supply current of the pair at code 7" extracted on_trim idd_ua "" uA "at most 20"] \
+    [row "Supply current of the pair with both phases low" extracted on_trim idd_off_na "" nA ""] \
+]
+
 set tables [dict create \
+    trim_codes [list_table {Code tt ss_cold ss_hot ff_hot} $trim_rows "20 20 20 20 20"] \
+    trim_steps [list_table $header $trim_steps $widths] \
     electrical [list_table $header $electrical $widths] \
     wake [list_table $header $wake $widths] \
     train [list_table $header $train $widths] \

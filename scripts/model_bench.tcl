@@ -2,8 +2,7 @@
 #
 # Run by signoff as a command bench (tclsh scripts/model_bench.tcl) from the
 # project's root, once per corner.
-source [file join [file dirname [info script]] model_measure.tcl]
-source [file join [file dirname [info script]] bench_deck.tcl]
+source [file join [file dirname [info script]] model_characterise.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VHV SIGNOFF_VDD PDK_ROOT} {
@@ -17,106 +16,36 @@ set vdd [expr {double($env(SIGNOFF_VDD))}]
 set period [expr {4.0 / 3.928e6}]
 set started [clock milliseconds]
 
-interp alias {} read_text {} bench_deck::read_text
-interp alias {} write_text {} bench_deck::write_text
-
-proc elapsed {since} {
-    format %.1f [expr {([clock milliseconds] - $since) / 1000.0}]
-}
+interp alias {} elapsed {} characterise::elapsed
 
 proc report {name value} {
     measure::report $name $value
 }
 
-# Simulation folders
-#
-# Each deck runs in its own folder, after the corner's header and the signoff
-# netlist (scripts/bench_deck.tcl).
-proc run_deck {name path} {
-    set folder [bench_deck::run $path $name]
-    return [file join $folder run.log]
-}
-
-proc characterise {name figures} {
-    global root
-    set since [clock milliseconds]
-    set log [run_deck $name [file join $root benches model $name.sp]]
-    set result [model::read_figures $log $figures]
-    puts "deck $name: [elapsed $since] s"
-    return $result
-}
-
 # Block characterisation
-
-set switch [characterise switch {ron_p_ohm ron_n_ohm leak_p_na leak_n_na diode_low_ma diode_high_ma
-    diode_p_low_v diode_p_high_v diode_n_low_v diode_n_high_v cdrain_pf}]
-set shunt [characterise shunt {carray_pf}]
-set drive [characterise drive {delay_p_on_ns delay_p_off_ns delay_n_on_ns delay_n_off_ns
-    gate_p_on_pj gate_p_off_pj gate_n_on_pj gate_n_off_pj bias_ua shift_hv_ua shift_vdd_ua}]
+#
+# The power bench runs the trim at code 0, so the model does too.
+set blocks [characterise::blocks]
+set switch [dict get $blocks switch]
+set shunt [dict get $blocks shunt]
+set drive [dict get $blocks drive]
+set trim [characterise::trim]
 set load [model::read_transducer [file join $root benches transducer.spice]]
-
-dict for {name value} [dict merge $switch $shunt $drive] {
-    if {$value < 0 && ![string match delay_* $name]} {
-        error "$name = $value is negative"
-    }
-}
-foreach side {p n} {
-    if {[dict get $switch leak_${side}_na] <= 0} {
-        error "the $side switch shows no leakage to turn into an off-resistance"
-    }
-    lassign [model::diode_line [expr {1e-3 * [dict get $switch diode_low_ma]}] [dict get $switch diode_${side}_low_v] \
-        [expr {1e-3 * [dict get $switch diode_high_ma]}] [dict get $switch diode_${side}_high_v]] drop($side) slope($side)
-}
-
-# Model parameters, SI units
-set parameters [dict create \
-    vhv $vhv vdd $vdd \
-    ron_p [dict get $switch ron_p_ohm] ron_n [dict get $switch ron_n_ohm] \
-    roff_p [expr {$vhv / (1e-9 * [dict get $switch leak_p_na])}] \
-    roff_n [expr {$vhv / (1e-9 * [dict get $switch leak_n_na])}] \
-    diode_drop_p $drop(p) diode_res_p $slope(p) diode_drop_n $drop(n) diode_res_n $slope(n) \
-    c0 [dict get $load c0] c_drain [expr {1e-12 * [dict get $switch cdrain_pf]}] \
-    c_array [expr {1e-12 * [dict get $shunt carray_pf]}]]
-foreach name {rm lm cm r3 l3 c3} {
-    dict set parameters $name [dict get $load $name]
-}
-foreach name {delay_p_on delay_p_off delay_n_on delay_n_off} {
-    dict set parameters $name [expr {1e-9 * [dict get $drive ${name}_ns]}]
-}
-foreach name {gate_p_on gate_p_off gate_n_on gate_n_off} {
-    dict set parameters $name [expr {1e-12 * [dict get $drive ${name}_pj]}]
-}
-dict set parameters i_bias [expr {1e-6 * [dict get $drive bias_ua]}]
-dict set parameters i_shift_hv [expr {1e-6 * [dict get $drive shift_hv_ua]}]
-dict set parameters i_shift_vdd [expr {1e-6 * [dict get $drive shift_vdd_ua]}]
+set parameters [model::parameters $vhv $vdd $switch $shunt $drive $load $trim 0]
 
 set model_folder [file join $work model]
 file mkdir $model_folder
 set parameter_file [file join $model_folder parameters.txt]
-set text ""
-dict for {name value} $parameters {
-    append text [format "%s %.9e\n" $name $value]
-}
-write_text $parameter_file $text
+characterise::write_parameters $parameter_file $parameters
 
 # The model
 
 set since [clock milliseconds]
-set binary [file join $model_folder dashu_model.vvp]
-if {[catch {exec iverilog -g2012 -o $binary [file join $root model dashu_model.sv] [file join $root ip dashu_sequencer.sv] \
-        >& [file join $model_folder compile.log]} message]} {
-    error "iverilog failed: $message"
-}
+set binary [characterise::compile $model_folder]
 
 proc run_model {name arguments} {
     global binary model_folder parameter_file
-    set log [file join $model_folder $name.log]
-    if {[catch {exec vvp -n $binary +params=$parameter_file {*}$arguments >& $log} message]} {
-        error "the model's $name run failed ($message), see $log"
-    }
-    if {![regexp {\$finish called} [read_text $log]] || [regexp {FATAL|ERROR} [read_text $log]]} {
-        error "the model's $name run did not finish cleanly, see $log"
-    }
+    characterise::run_model $binary $parameter_file $model_folder $name $arguments
 }
 
 # Steady state: continuous wave from rest, 80 cycles against a settling time
@@ -138,15 +67,7 @@ run_model train [list +on_cycles=$on +off_cycles=$off +cycles=[expr {$periods * 
     +record=$record +events=$events]
 puts "model train: [elapsed $since] s"
 
-# Steady-state figures by the power bench's own measurement
-proc power_figures {table log} {
-    global root
-    if {[catch {exec tclsh [file join $root scripts power_post.tcl] $table >& $log} message]} {
-        error "the power measurement failed on $table ($message), see $log"
-    }
-    return [model::read_figures $log {efficiency_pct pout_mw ptotal_mw h3_dbc vds_on_pct vds_on_p_pct
-        vds_on_n_pct ron_p_ohm ron_n_ohm delay_p_ns delay_n_ns}]
-}
+interp alias {} power_figures {} characterise::power_figures
 set steady [power_figures $steady_wave [file join $model_folder steady_post.log]]
 
 # Train figures
@@ -177,7 +98,7 @@ if {[llength $bursts] != $periods} {
 # The power bench as it stands, with the leaf blocks that the signoff
 # netlist holds taken from it.
 set since [clock milliseconds]
-run_deck power [file join $root benches power.sp]
+bench_deck::run [file join $root benches power.sp] power
 set transistors [power_figures [file join $work power power.dat] [file join $work power post.log]]
 puts "transistor power run: [elapsed $since] s"
 
@@ -187,10 +108,10 @@ report ron_p_ohm [dict get $switch ron_p_ohm]
 report ron_n_ohm [dict get $switch ron_n_ohm]
 report leak_p_na [dict get $switch leak_p_na]
 report leak_n_na [dict get $switch leak_n_na]
-report diode_drop_p_v $drop(p)
-report diode_res_p_ohm $slope(p)
-report diode_drop_n_v $drop(n)
-report diode_res_n_ohm $slope(n)
+report diode_drop_p_v [dict get $parameters diode_drop_p]
+report diode_res_p_ohm [dict get $parameters diode_res_p]
+report diode_drop_n_v [dict get $parameters diode_drop_n]
+report diode_res_n_ohm [dict get $parameters diode_res_n]
 report cdrain_pf [dict get $switch cdrain_pf]
 report carray_pf [dict get $shunt carray_pf]
 report cnode_pf [expr {1e12 * ([dict get $parameters c0] + [dict get $parameters c_drain] + [dict get $parameters c_array])}]
@@ -200,6 +121,11 @@ foreach name {delay_p_on_ns delay_p_off_ns delay_n_on_ns delay_n_off_ns gate_p_o
 }
 report gate_p_pj [expr {[dict get $drive gate_p_on_pj] + [dict get $drive gate_p_off_pj]}]
 report gate_n_pj [expr {[dict get $drive gate_n_on_pj] + [dict get $drive gate_n_off_pj]}]
+report trim_rise_p_ns [dict get $trim 0 rise_p]
+report trim_rise_n_ns [dict get $trim 0 rise_n]
+report trim_fall_p_ns [dict get $trim 0 fall_p]
+report trim_fall_n_ns [dict get $trim 0 fall_n]
+report trim_idd_ua [dict get $trim 0 idd]
 
 report efficiency_pct [dict get $steady efficiency_pct]
 report pout_mw [dict get $steady pout_mw]

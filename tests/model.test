@@ -134,6 +134,7 @@ set ideal {
     c0 1.618e-9 c_drain 0 c_array 0 rm 31.88 lm 100e-6 cm 286e-12 r3 1e12 l3 100e-6 c3 31.778e-12
     delay_p_on 0 delay_p_off 0 delay_n_on 0 delay_n_off 0
     gate_p_on 0 gate_p_off 0 gate_n_on 0 gate_n_off 0 i_bias 0 i_shift_hv 0 i_shift_vdd 0
+    trim_rise_p 0 trim_fall_p 0 trim_rise_n 0 trim_fall_n 0 i_trim 0
 }
 set folder [makeDirectory model_ideal]
 set binary [file join $folder dashu_model.vvp]
@@ -183,6 +184,45 @@ test model-5 "bursts where the sequencer puts them" -body {
     list [llength $starts] [near [lindex $starts 0] [expr {5.5 * $clock}] 1e-9] \
         [near [expr {[lindex $starts 2] - [lindex $starts 1]}] [expr {12 * $clock}] 1e-9]
 } -result {3 1 1}
+
+# The trim at the switches: P on 10 ns after its phase rises and off 50 ns
+# after it falls, N 5 ns and 20 ns, so P stays on a quarter plus 40 ns and N
+# a quarter plus 15 ns.
+test model-6 "trim delays at each switch" -body {
+    set quarter [expr {1.0 / 3.928e6}]
+    set wave [file join $folder trim.dat]
+    run_model [dict merge $ideal {trim_rise_p 10e-9 trim_fall_p 50e-9 trim_rise_n 5e-9 trim_fall_n 20e-9}] \
+        [list +on_cycles=1 +off_cycles=0 +cycles=6 +wave=$wave +wave_from_us=0]
+    set table [measure::read_table $wave]
+    set times [measure::column $table time]
+    set phase_p [lindex [measure::crossings $times [measure::column $table phase_p] 0.6 rise] end-1]
+    set p_on [lindex [measure::crossings $times [measure::column $table gp] 1.5 fall $phase_p] 0]
+    set p_off [lindex [measure::crossings $times [measure::column $table gp] 1.5 rise $p_on] 0]
+    set phase_n [lindex [measure::crossings $times [measure::column $table phase_n] 0.6 rise $phase_p] 0]
+    set n_on [lindex [measure::crossings $times [measure::column $table gn] 1.5 rise $phase_n] 0]
+    set n_off [lindex [measure::crossings $times [measure::column $table gn] 1.5 fall $n_on] 0]
+    list [near [expr {$p_on - $phase_p}] 10e-9 0.5e-9] [near [expr {$p_off - $p_on}] [expr {$quarter + 40e-9}] 0.5e-9] \
+        [near [expr {$n_on - $phase_n}] 5e-9 0.5e-9] [near [expr {$n_off - $n_on}] [expr {$quarter + 15e-9}] 0.5e-9]
+} -result {1 1 1 1}
+
+# 1 mA of trim current from the 1.2 V supply adds 1.2 mW to the supply power
+# of the same cycles.
+test model-7 "trim current in the supply power" -body {
+    set period [expr {4.0 / 3.928e6}]
+    set powers {}
+    foreach current {0 1e-3} {
+        set record [file join $folder trim_record.dat]
+        run_model [dict merge $ideal [list i_trim $current]] [list +on_cycles=1 +off_cycles=0 +cycles=6 +record=$record]
+        set table [measure::read_table $record]
+        set starts [measure::column $table time]
+        lappend powers [model::train_power $table supply_j [lindex $starts 2] [expr {[lindex $starts end] + $period}]]
+    }
+    near [expr {[lindex $powers 1] - [lindex $powers 0]}] 1.2e-3 1e-6
+} -result 1
+
+test model-8 "a trim delay that cancels the drive's beyond zero stops the model" -body {
+    run_model [dict merge $ideal {trim_fall_n -1e-9}] {+on_cycles=1 +off_cycles=0 +cycles=2}
+} -returnCodes error -match glob -result "*delay*negative*"
 
 test model-2 "a parameter missing from the file stops the model" -body {
     run_model [dict remove $ideal c_array] {+on_cycles=1 +off_cycles=0 +cycles=2}
