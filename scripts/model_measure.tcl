@@ -19,15 +19,21 @@ proc ::model::spice_number {text} {
     return [expr {$number * [dict get $scales [string tolower $suffix]]}]
 }
 
-# The transducer's element values from its subcircuit: c0, rm, lm, cm, r3, l3
-# and c3, each from the line that names it, as numbers.
-proc ::model::read_transducer {path} {
+# The lines of a text file; a missing file is an error that names what it is
+proc ::model::read_lines {path what} {
     if {![file exists $path]} {
-        error "no transducer model $path"
+        error "no $what $path"
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
+    return $lines
+}
+
+# The transducer's element values from its subcircuit: c0, rm, lm, cm, r3, l3
+# and c3, each from the line that names it, as numbers.
+proc ::model::read_transducer {path} {
+    set lines [read_lines $path "transducer model"]
     set values [dict create]
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
@@ -285,12 +291,7 @@ proc ::model::read_trim {path} {
 # {name code changes}, changes a dict of numbers. # starts a comment. A
 # repeated name or element, a bad code or value, or an empty file is an error.
 proc ::model::read_spread {path} {
-    if {![file exists $path]} {
-        error "no spread file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [read_lines $path "spread file"]
     set result {}
     set names {}
     set number 0
