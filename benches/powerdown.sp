@@ -31,9 +31,11 @@ vpn pn_src 0 {vdd*nfreeze}
 xsequencer_supply vdd_seq 0 cparasitic c=1.8p
 
 * The operating point with the phases frozen failed at ss_cold once the trim
-* pair was in the core. A 1 Tohm shunt on every node lets it converge, as in
-* the sequencer's decks, and reads the idle current a few pA high.
+* pair was in the core. A 1 Tohm shunt on every node, as in the sequencer's
+* decks, reads the idle current a few pA high, and the trim outputs start
+* their operating point at the frozen phases, which the park cases needed.
 .options method=gear reltol=1e-4 rshunt=1e12
+.nodeset v(xcore.trim_p)={vdd*vdd_before*pfreeze} v(xcore.trim_n)={vdd*vdd_before*nfreeze}
 .control
 set num_threads=1
 set wr_singlescale

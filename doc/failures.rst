@@ -541,4 +541,6 @@ Powerdown bench: operating point at ss_cold
 The powerdown bench's core deck, whose phases are frozen in a quarter,
 failed its operating point at ss_cold with the trim pair in the core (run
 trim-first). It now sets ngspice's ``rshunt`` to 1 Tohm, as the sequencer's
-decks do, which reads the idle current a few pA high, never low.
+decks do, which reads the idle current a few pA high, never low. The two park
+cases still failed there (run check-ss_cold), and a ``.nodeset`` of the trim
+outputs at the frozen phases lets them converge at the first gmin stepping.
