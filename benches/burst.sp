@@ -27,7 +27,10 @@ vsup_bench vdd_bench 0 {vdd}
 .param reset_at={ten - 1n + 130.8*tclk}
 .param reset_width=50n
 
-.options method=gear reltol=1e-4
+* With the leaner trim the operating point failed at ss_cold even with the
+* trim outputs started low. A 1 Tohm shunt on every node, as in the power and
+* powerdown decks, lets it converge.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * In power-down neither latch side of a shifter has a pull-up, so both latch
 * nodes start low, the state a long power-down leaks them to. Both trim

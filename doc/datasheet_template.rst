@@ -141,7 +141,8 @@ the next burst starts with the wake-up park and a full burst count.
 ``rst_n`` also goes to the park at once, never to both switches off, and
 the power switch lets ``phase_n`` rise only once ``phase_p`` has been low for
 about 5 ns, so an asynchronous reset in a P quarter cannot turn both
-switches on.
+switches on. With the trim set, the trim's own interlock holds N until P's
+lengthened phase has ended.
 
 On wake-up the reference starts while the header brings up ``vdd_seq``. The
 sequencer's reset is released once ``vdd_seq`` is within 10% of vdd, within
@@ -184,6 +185,60 @@ share: the power switch's own current with the routed sequencer unpowered
 behind its header, what the running clock delivers into the unpowered
 block, and the count inputs' current. The header's drop is taken while the
 routed sequencer wakes and starts its first burst at 3.928 MHz.
+
+Duty-ratio trim
+---------------
+
+The shunt array tunes the switch node for the stated transducer. A
+transducer whose series resonance lies above the stated one (a smaller Cm or
+Lm) is less inductive at the carrier, so at the end of an on-time its
+motional current is too small to swing the node to the other rail within the
+dead quarter. The trim lengthens both on-times: ``dashu_on_trim``, one copy
+per phase between the power switch's isolation and each level shifter,
+passes the phase's rising edge and holds its falling edge for ``on_trim``
+steps of about 12.7 ns, so each switch turns off later, at a larger motional
+current. Code 0 is the untrimmed 25% phase, and every other row of this
+datasheet is at code 0. The host sets one static code for its transducer,
+for example from a production test at room temperature, and the same code
+then holds over supply and temperature. The code must not change while
+``en`` is high.
+
+The hold is an RC timing node (rppd and cap_cmim units of 300 fF, switched
+in binary weights) sensed by an inverter that snaps the node to ground once
+it trips, so a dip of vdd against vss cannot turn the hold back on. Each
+copy's rising edge waits until the other copy's output has been low for 2 to
+4 ns. In normal running a dead quarter lies between them, but a reset or a
+short low on ``en`` in a P quarter turns N on at once while P's falling edge
+is still held. Without the interlock both switches would then be on together
+for up to about 100 ns (68 to 100 ns with it left out, in the interlock
+bench at code 7).
+
+The extension of the falling edge at each code, the mean of the two copies,
+in ns (block bench, run @run@):
+
+@trim_codes@
+
+@trim_steps@
+
+The trim search (the ``trim`` bench of the sign-off) runs the real-number
+model at every code on each transducer of a stated spread and picks the code
+whose larger turn-on voltage, in magnitude, is smallest. The code table
+below is the one that the search picks at tt, and the same codes run on the
+transistors at ss_hot and ff_hot, at vhv 3.0 V (run @run@). A negative
+turn-on voltage means that the body diode conducted before the switch turned
+on.
+
+@trim_spread@
+
+The window reaches from a motional capacitance 2.5% low (resonance about
+1.3% above the stated one, code 4) to 1% high (code 0) with the turn-on
+voltage within 10% of vhv and at least 11 mW in Rm at every corner run. A
+transducer whose resonance lies below the stated one draws less power, and
+at a fixed carrier and 3.0 V no code restores 11 mW there: with Cm 2% high
+(resonance about 1% below) the power bench at tt gives 9.94 mW at code 0 and
+10.67 mW at code 7, the longest on-time (runs cm-high2-0 and cm-high2-7). A
+motional capacitance 4% low is outside the window, at 11.7% of vhv with code
+6 and 12.2% with code 7 (runs cm-low4-6 and cm-low4-7).
 
 Burst train (model)
 -------------------

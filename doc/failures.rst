@@ -498,8 +498,8 @@ Power bench: operating point failed at trim codes of 4 and more
 With the trim in the core, the power deck's operating point, which starts in
 a P quarter, failed at vhv 3.0 V and tt for codes 4 and 7 (gmin and source
 stepping, then "timestep too small", on a transducer with Cm 2% high; run
-cm-high2-7). Every node went to NaN after warnings from the trim's rppd. The
-same block converged alone with P high, and with an ideal resistor in the
+cm-high2-7-first). Every node went to NaN after warnings from the trim's
+rppd. The same block converged alone with P high, and with an ideal resistor in the
 deck it converged only through source stepping, so the whole deck sits near
 the edge of what the homotopy solves. A small PMOS that held the resistor's
 lower end at vdd while the node charged did not help there, and it broke the
@@ -544,3 +544,14 @@ trim-first). It now sets ngspice's ``rshunt`` to 1 Tohm, as the sequencer's
 decks do, which reads the idle current a few pA high, never low. The two park
 cases still failed there (run check-ss_cold), and a ``.nodeset`` of the trim
 outputs at the frozen phases lets them converge at the first gmin stepping.
+
+Burst bench: operating point at ss_cold with the leaner trim
+------------------------------------------------------------
+
+In the whole CI run on the 34-transistor trim (run trim-8, 49 min 53 s on 8
+cores), the burst bench's operating point failed at ss_cold although the
+trim outputs start low, and four rows gave no value there. The deck now sets
+ngspice's ``rshunt`` to 1 Tohm as the power and powerdown decks do, and its
+operating point converges at ss_cold at the first gmin stepping (run
+burst-shunt-ss_cold, stopped after the operating point). A whole CI run on
+that change has not been made yet.

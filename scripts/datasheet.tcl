@@ -243,7 +243,75 @@ set trim_steps [list \
     [row "Supply current of the pair with both phases low" extracted on_trim idd_off_na "" nA ""] \
 ]
 
+# Trim search: each transducer of the stated spread at the code that the
+# host sets, from the code table that the trim bench prints at each corner it
+# runs
+source [file join [file dirname [info script]] model_measure.tcl]
+proc trim_table {corner} {
+    global signoff
+    set path [file join $signoff dashu spec trim ${corner}_vhv_3.0 command.log]
+    if {![file exists $path]} {
+        error "no trim bench log $path"
+    }
+    set rows [dict create]
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq "case"} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[llength $fields] == 0} {
+            break
+        }
+        if {[llength $fields] != 15} {
+            error "$path: '$line' is not a row of the code table"
+        }
+        dict set rows [lindex $fields 0] [dict create code [lindex $fields 1] vds_on [lindex $fields 11] \
+            efficiency [lindex $fields 12] pout [lindex $fields 13]]
+    }
+    if {[dict size $rows] == 0} {
+        error "$path holds no code table"
+    }
+    return $rows
+}
+set spread [model::read_spread tests/cases/trim_spread.txt]
+set nominal [model::read_transducer benches/transducer.spice]
+set element_names {c0 C0 rm Rm lm Lm cm Cm r3 R3 l3 L3 c3 C3}
+set trim_corners {tt ss_hot ff_hot}
+foreach corner $trim_corners {
+    set trim_runs($corner) [trim_table $corner]
+}
+set spread_rows {}
+foreach case $spread {
+    lassign $case name code changes
+    set load [expr {[dict size $changes] ? {} : "stated"}]
+    dict for {element value} $changes {
+        set change [expr {100.0 * ($value / [dict get $nominal $element] - 1.0)}]
+        lappend load [format "%s %+.1f%%" [dict get $element_names $element] $change]
+    }
+    set cells [list [join $load ", "] $code]
+    foreach figure {vds_on pout efficiency} {
+        foreach corner $trim_corners {
+            if {![dict exists $trim_runs($corner) $name]} {
+                error "the trim bench at $corner has no case $name"
+            }
+            set row [dict get $trim_runs($corner) $name]
+            if {[dict get $row code] != $code} {
+                error "the trim bench at $corner ran $name at code [dict get $row code], not $code"
+            }
+            lappend cells [dict get $row $figure]
+        }
+    }
+    lappend spread_rows $cells
+}
+set spread_header {Load Code {Turn-on tt} {ss_hot} {ff_hot} {Pout tt} {ss_hot} {ff_hot} {Efficiency tt} {ss_hot} {ff_hot}}
+
 set tables [dict create \
+    trim_spread [list_table $spread_header $spread_rows "16 6 8 8 8 8 8 8 10 10 10"] \
     trim_codes [list_table {Code tt ss_cold ss_hot ff_hot} $trim_rows "20 20 20 20 20"] \
     trim_steps [list_table $header $trim_steps $widths] \
     electrical [list_table $header $electrical $widths] \

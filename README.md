@@ -9,7 +9,10 @@ node swings to each rail during the dead quarter and every switch turns on at
 close to zero volts. The control side is on the 1.2 V supply (vdd): a
 SystemVerilog sequencer makes the two phases, gates the bursts and orders the
 wake-up, and level shifters with a reference of their own move its signals
-to vhv.
+to vhv. Between the two, a duty-ratio trim (dashu_on_trim, one copy per
+phase) lengthens both on-times by a static code, `on_trim[2:0]`, in steps of
+about 12.7 ns, so the host can set one code for a transducer whose resonance
+lies above the stated one.
 
 Every analog block is a transistor-level SPICE subcircuit on the kit. The
 output stage, dashu_bridge (both switch arrays with the last stage of each
@@ -30,9 +33,10 @@ transistors cannot. The datasheet is doc/datasheet.rst.
               │ header ── vdd_seq, rst_seq_n                                   └──► driver NANDs        │
               ▼                                                                                         │
  clk, counts ─► dashu_sequencer (SV, on vdd_seq) ─ phase_p, phase_n ─► isolation in dashu_power_switch   │
-                                   phase_p ──► dashu_level_shifter (P) ◄────────────────────────────────┤
+ on_trim ──────────► dashu_on_trim ×2, break before make (vdd) ◄── phase_p, phase_n                     │
+                                   trim_p ───► dashu_level_shifter (P) ◄────────────────────────────────┤
                                                   └─► dashu_driver_high ── drive_p ─┐                   │
-                                   phase_n ──► dashu_level_shifter (N) ◄────────────────────────────────┘
+                                   trim_n ───► dashu_level_shifter (N) ◄────────────────────────────────┘
                                                   └─► dashu_driver_low ─── drive_n ─┤
                     dashu_bridge (drawn): final stages ─ gp, gn ─ switches ── out ──┬── dashu_shunt_cap
                                                                                     └── transducer (bench model)
@@ -258,7 +262,7 @@ Other targets:
 | `make model-plot` | the model bench at tt and doc/model_train_tt.png |
 | `make datasheet-schematic`, `make datasheet` | the power bench with the schematic bridge at each corner, then doc/datasheet.rst and its plots from build/signoff |
 | `make settle CORNER=tt` | the power bench from the ideal state with 30 settling cycles, the reference for its own start |
-| `make load-power LOAD=tests/cases/load_rm_low.txt CORNER=tt` | the power bench on a transducer with element values changed by a case file, outside CI |
+| `make load-power LOAD=tests/cases/load_rm_low.txt CORNER=tt ON_TRIM=0` | the power bench on a transducer with element values changed by a case file, at a trim code, outside CI |
 | `make crossings` | each block's shortest bench at the 14 crossings, then doc/crossings.rst; outside CI |
 | `make shunt UNITS=141` | writes ip/dashu_shunt_cap.spice |
 
