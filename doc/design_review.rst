@@ -533,6 +533,22 @@ README.
        on 32 to 53 ns after it, while the trim still holds it, with ``out``
        at 3.12 V on 3.3 V at tt and 2.71 V on 3.0 V at ss_hot: one P edge at
        up to 10% of vhv, at a short low on ``en`` only.
+   * - T5
+     - The host sets one static code, but a bench that picks the code again
+       at each corner overstates the trim: code 4 spans 33 to 69 ns over
+       35%, about 5.7 to 6.0% for Cm 2% low against the 4.0% that a
+       per-corner choice prints.
+     - minor
+     - The trim bench picks the codes at tt only. The spread file states
+       the code that the host sets for each transducer, the transistors run
+       those codes at tt, ss_hot and ff_hot, and a choice at another corner
+       goes to the log only.
+     - Trim bench (signoff), run trim-8: worst turn-on voltage 7.18% at tt,
+       7.95% at ss_hot and 6.94% at ff_hot, at least 11.47 mW and 94.11%.
+       At ss_hot the search would change 5 of the 9 codes and at ff_hot all
+       9. Own row ``trim_code_loss`` (at most 0.5 point at tt): the stated
+       codes lose 0.056 point in the model against the search's picks,
+       which moved for two near ties (c0_low10, c0_high10).
    * - R28
      - The documents stated device voltages without citing the kit's
        rating, a netlist comment called the lengths rated for 3.6 V, runs
