@@ -275,7 +275,7 @@ the bridge as its merged extraction.
 
 | Bench | Steps | Simulated | Runs per CI | Minutes per run |
 |---|---|---|---|---|
-| power | pre-run of five cycles from the stated state, then three settling and four measured from the fitted one | 5.1 + 7.2 us | 48 in dashu.toml (4 corners at their own vhv and at 3.0 V, 20 mismatch samples each at tt and ss_hot), 4 in dashu_bridge.toml, 4 for fault_shunt_units | 0.65 (at most 0.80) |
+| power | pre-run of five cycles from the stated state, then four settling and four measured from the fitted one | 5.1 + 8.2 us | 48 in dashu.toml (4 corners at their own vhv and at 3.0 V, 20 mismatch samples each at tt and ss_hot), 4 in dashu_bridge.toml, 4 for fault_shunt_units | 0.65 (at most 0.80) |
 | wake | 4 cases in one transient: `out` held high and low, the clock's first edge just after and just before the sequencer's reset release, four co-simulated sequencers and power switches | 3 us | 4, and 4 for fault_startup_cut | 1.58 (at most 1.69) |
 | burst | whole circuit from `en` with the co-simulated sequencer and the power switch, about 32 carrier cycles, then `rst_n` pulsed late in a P quarter | 34 us | 4 | 3.93 (at most 4.09) |
 | powerdown | command: 7 core cases (`en` low, and vdd lost with vhv held, phases frozen in P, the park and a dead quarter, and vhv with no vdd), the routed sequencer behind the header with `en` low, clock running and stopped, and vdd lost, and the sequencer woken through its first P quarter | 7 × 5 us + 3 × 0.26 us + 1.40 us | 5 (4 at 85 C and ss_cold at 0 C for header_drop) | 6.53 (at most 6.61) |
