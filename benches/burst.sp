@@ -37,7 +37,7 @@ vsup_bench vdd_bench 0 {vdd}
 * outputs start low as in power-down too, because the loop between the two
 * copies stopped the operating point at ss_cold.
 .ic v(xcore.phase_p_hv)=0 v(xcore.xshift_p.out_bar)=0 v(xcore.phase_n_hv)=0 v(xcore.xshift_n.out_bar)=0
-.ic v(xcore.trim_p)=0 v(xcore.trim_n)=0
+.ic v(trim_p)=0 v(trim_n)=0
 .control
 set num_threads=1
 save en rst_n phase_p out xcore.xbridge.gp xcore.xbridge.gn vhv i(v.xload.vim)

@@ -50,13 +50,15 @@ adrive [pp_reset pn_reset pp_enable pn_enable] [pp_src_reset pn_src_reset pp_src
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
 
 * One copy: the sequencer's output cells on vdd_seq with the routed block's
-* capacitance, the power switch, the core and the load at rest
+* capacitance, the power switch, the trim pair, the core and the load at rest
 .subckt interlock_case en rst_n pp_src pn_src rst_seq_n on_trim0 on_trim1 on_trim2 vhv vdd
 xbuf_p phase_p_seq pp_src vdd_seq 0 sg13g2_buf_1
 xbuf_n phase_n_seq pn_src vdd_seq 0 sg13g2_buf_1
 xsequencer_supply vdd_seq 0 cparasitic c=1.8p
 xswitch en rst_n phase_p_seq phase_n_seq bias_en vdd_seq rst_seq_n phase_p phase_n vdd 0 dashu_power_switch
-xcore bias_en phase_p phase_n on_trim0 on_trim1 on_trim2 out vdd vhv 0 dashu_core
+xtrim_p phase_p trim_n on_trim0 on_trim1 on_trim2 trim_p vdd 0 dashu_on_trim
+xtrim_n phase_n trim_p on_trim0 on_trim1 on_trim2 trim_n vdd 0 dashu_on_trim
+xcore bias_en trim_p trim_n out vdd vhv 0 dashu_core
 vload out load 0
 xload load 0 dashu_transducer vcm=0 vc3=0 im=0 i3=0
 .ends
@@ -77,8 +79,8 @@ xcase_enable en_enable rst_enable pp_src_enable pn_src_enable rst_seq_enable on_
 * break-before-make inputs, and the node has no DC path but leakage.
 .ic v(xcase_reset.xcore.phase_p_hv)=0 v(xcase_reset.xcore.xshift_p.out_bar)=0 v(xcase_reset.xcore.phase_n_hv)=0 v(xcase_reset.xcore.xshift_n.out_bar)=0
 .ic v(xcase_enable.xcore.phase_p_hv)=0 v(xcase_enable.xcore.xshift_p.out_bar)=0 v(xcase_enable.xcore.phase_n_hv)=0 v(xcase_enable.xcore.xshift_n.out_bar)=0
-.ic v(xcase_reset.xcore.trim_p)=0 v(xcase_reset.xcore.trim_n)=0 v(xcase_reset.out)=0
-.ic v(xcase_enable.xcore.trim_p)=0 v(xcase_enable.xcore.trim_n)=0 v(xcase_enable.out)=0
+.ic v(xcase_reset.trim_p)=0 v(xcase_reset.trim_n)=0 v(xcase_reset.out)=0
+.ic v(xcase_enable.trim_p)=0 v(xcase_enable.trim_n)=0 v(xcase_enable.out)=0
 
 .options method=gear reltol=1e-4
 .control

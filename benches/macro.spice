@@ -1,10 +1,10 @@
-* Host drivers, sequencer output cells, power switch, core and load: the macro's own path
+* Host drivers, sequencer output cells, power switch, trim pair, core and load: the macro's own path
 *
 * The deck supplies vhv, vdd (the macro's always-on control supply),
 * vdd_bench (the host's supply, kept apart so that its current is not
 * counted) and the sources en_src, pp_src and pn_src. The phases enter
 * through kit buffers on vdd_seq, as the sequencer's output cells, and reach
-* the core through the power switch.
+* the core through the power switch and the trim pair.
 
 * host's drivers
 xbuf_en en en_src vdd_bench 0 sg13g2_buf_1
@@ -25,7 +25,11 @@ xbuf_n phase_n_seq pn_src vdd_seq 0 sg13g2_buf_1
 vswitch vdd vdd_switch 0
 xswitch en rst_n phase_p_seq phase_n_seq bias_en vdd_seq rst_seq_n phase_p phase_n vdd_switch 0 dashu_power_switch
 
-xcore bias_en phase_p phase_n on_trim0 on_trim1 on_trim2 out vdd vhv 0 dashu_core
+* on-time trim pair, each copy's rising edge held until the other's output
+* has fallen, then the core
+xtrim_p phase_p trim_n on_trim0 on_trim1 on_trim2 trim_p vdd 0 dashu_on_trim
+xtrim_n phase_n trim_p on_trim0 on_trim1 on_trim2 trim_n vdd 0 dashu_on_trim
+xcore bias_en trim_p trim_n out vdd vhv 0 dashu_core
 
 * load current meter, then the transducer
 vload out load 0

@@ -35,7 +35,7 @@ xsequencer_supply vdd_seq 0 cparasitic c=1.8p
 * decks, reads the idle current a few pA high, and the trim outputs start
 * their operating point at the frozen phases, which the park cases needed.
 .options method=gear reltol=1e-4 rshunt=1e12
-.nodeset v(xcore.trim_p)={vdd*vdd_before*pfreeze} v(xcore.trim_n)={vdd*vdd_before*nfreeze}
+.nodeset v(trim_p)={vdd*vdd_before*pfreeze} v(trim_n)={vdd*vdd_before*nfreeze}
 .control
 set num_threads=1
 set wr_singlescale

@@ -52,16 +52,18 @@ adrive [pp1 pn1 pp2 pn2 pp3 pn3 pp4 pn4]
 * One case: the sequencer's output cells on vdd_seq with the routed block's
 * capacitance (the largest that the powerdown bench's header deck gives from
 * its charge as it wakes, 1.58 to 1.80 pF over the four corners), the power
-* switch, the core, the load at rest, and the switch node held for the first
-* nanosecond at 0 V when outlow = 1 and at vhv otherwise. Left free, it has
-* no DC path but leakage with both switches off, and the operating point
-* failed at fs and 0 C.
+* switch, the trim pair, the core, the load at rest, and the switch node
+* held for the first nanosecond at 0 V when outlow = 1 and at vhv otherwise.
+* Left free, it has no DC path but leakage with both switches off, and the
+* operating point failed at fs and 0 C.
 .subckt wake_case en rst_n pp_src pn_src rst_seq_n on_trim0 on_trim1 on_trim2 vhv vdd outlow=0
 xbuf_p phase_p_seq pp_src vdd_seq 0 sg13g2_buf_1
 xbuf_n phase_n_seq pn_src vdd_seq 0 sg13g2_buf_1
 xsequencer_supply vdd_seq 0 cparasitic c=1.8p
 xswitch en rst_n phase_p_seq phase_n_seq bias_en vdd_seq rst_seq_n phase_p phase_n vdd 0 dashu_power_switch
-xcore bias_en phase_p phase_n on_trim0 on_trim1 on_trim2 out vdd vhv 0 dashu_core
+xtrim_p phase_p trim_n on_trim0 on_trim1 on_trim2 trim_p vdd 0 dashu_on_trim
+xtrim_n phase_n trim_p on_trim0 on_trim1 on_trim2 trim_n vdd 0 dashu_on_trim
+xcore bias_en trim_p trim_n out vdd vhv 0 dashu_core
 vload out load 0
 xload load 0 dashu_transducer vcm=0 vc3=0 im=0 i3=0
 
@@ -95,13 +97,13 @@ xlow_before en rst_n pp_src4 pn_src4 rst_seq_n4 on_trim0 on_trim1 on_trim2 vhv4 
 * failed at ss_cold, because the two copies hold each other through their
 * break-before-make inputs.
 .ic v(xhigh_after.xcore.phase_p_hv)=0 v(xhigh_after.xcore.xshift_p.out_bar)=0 v(xhigh_after.xcore.phase_n_hv)=0 v(xhigh_after.xcore.xshift_n.out_bar)=0
-.ic v(xhigh_after.xcore.trim_p)=0 v(xhigh_after.xcore.trim_n)=0
+.ic v(xhigh_after.trim_p)=0 v(xhigh_after.trim_n)=0
 .ic v(xhigh_before.xcore.phase_p_hv)=0 v(xhigh_before.xcore.xshift_p.out_bar)=0 v(xhigh_before.xcore.phase_n_hv)=0 v(xhigh_before.xcore.xshift_n.out_bar)=0
-.ic v(xhigh_before.xcore.trim_p)=0 v(xhigh_before.xcore.trim_n)=0
+.ic v(xhigh_before.trim_p)=0 v(xhigh_before.trim_n)=0
 .ic v(xlow_after.xcore.phase_p_hv)=0 v(xlow_after.xcore.xshift_p.out_bar)=0 v(xlow_after.xcore.phase_n_hv)=0 v(xlow_after.xcore.xshift_n.out_bar)=0
-.ic v(xlow_after.xcore.trim_p)=0 v(xlow_after.xcore.trim_n)=0
+.ic v(xlow_after.trim_p)=0 v(xlow_after.trim_n)=0
 .ic v(xlow_before.xcore.phase_p_hv)=0 v(xlow_before.xcore.xshift_p.out_bar)=0 v(xlow_before.xcore.phase_n_hv)=0 v(xlow_before.xcore.xshift_n.out_bar)=0
-.ic v(xlow_before.xcore.trim_p)=0 v(xlow_before.xcore.trim_n)=0
+.ic v(xlow_before.trim_p)=0 v(xlow_before.trim_n)=0
 
 .options method=gear reltol=1e-4
 .control

@@ -198,7 +198,10 @@ per phase between the power switch's isolation and each level shifter,
 passes the phase's rising edge and holds its falling edge for ``on_trim``
 steps of about 12.7 ns, so each switch turns off later, at a larger motional
 current. Code 0 is the untrimmed 25% phase, and every other row of this
-datasheet is at code 0. The host sets one static code for its transducer,
+datasheet is at code 0. The steady-state rows come from the power bench,
+which leaves the pair out: at code 0 it moved efficiency by 0.01 point and
+the turn-on voltage by 0.03 point at tt (runs profile-trim and
+profile-link). The host sets one static code for its transducer,
 for example from a production test at room temperature, and the same code
 then holds over supply and temperature. The code must not change while
 ``en`` is high.

@@ -540,9 +540,10 @@ README.
        per-corner choice prints.
      - minor
      - The trim bench picks the codes at tt only. The spread file states
-       the code that the host sets for each transducer, the transistors run
-       those codes at tt, ss_hot and ff_hot, and a choice at another corner
-       goes to the log only.
+       the code that the host sets for each transducer, and the transistors
+       run those codes at tt, ss_hot and ff_hot. At ss_hot and ff_hot the
+       model runs the stated codes alone, for its error against the
+       transistors, and makes no choice.
      - Trim bench (signoff), run trim-8: worst turn-on voltage 7.18% at tt,
        7.95% at ss_hot and 6.94% at ff_hot, at least 11.47 mW and 94.11%.
        At ss_hot the search would change 5 of the 9 codes and at ff_hot all

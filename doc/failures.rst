@@ -555,3 +555,22 @@ ngspice's ``rshunt`` to 1 Tohm as the power and powerdown decks do, and its
 operating point converges at ss_cold at the first gmin stepping (run
 burst-shunt-ss_cold, stopped after the operating point). A whole CI run on
 that change has not been made yet.
+
+CI past its budget with the trim pair in every whole-circuit bench
+------------------------------------------------------------------
+
+With the pair in dashu_core, every bench that ran the core ran the pair's 68
+transistors as well, and a power run at tt took 74 s against 42 s with the
+pair replaced by a link (runs profile-trim and profile-link, the same deck
+from run trim-8, two runs at once): the time a Newton iteration takes grew by
+about 60% for 4% more time points. The power bench runs 56 times in CI and
+once more in each model run, so run trim-8 took 49 min 53 s on 8 cores
+against the 30-minute budget. At code 0 the pair passes both edges within a
+nanosecond and moved efficiency by 0.01 point and the turn-on voltage by
+0.03 point at tt. The pair now sits beside the core, in the macro's assembly
+(benches/macro.spice) as the power switch does, and the power bench leaves
+it out as it leaves the switch out; the model bench, whose transistor run is
+the power bench, runs the model with no trim, and the trim bench's power runs
+put the pair back in through benches/fixture_trim.spice. At ss_hot and
+ff_hot the trim bench's model runs only the stated codes, since the host's
+code is chosen at tt.

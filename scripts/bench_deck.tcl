@@ -27,8 +27,9 @@ proc bench_deck::supplied {netlist} {
     }
 }
 
-# A deck's lines with its includes resolved, title line first
-proc bench_deck::expand {path supplied {depth 0}} {
+# A deck's lines with its includes resolved, title line first. SWAPS maps a
+# bench file's name to the bench file included in its place.
+proc bench_deck::expand {path supplied {swaps {}} {depth 0}} {
     if {$depth > 4} {
         error "includes nested too deep at $path"
     }
@@ -43,6 +44,9 @@ proc bench_deck::expand {path supplied {depth 0}} {
             lappend lines ".include [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $target]"
             continue
         }
+        if {[dict exists $swaps $target]} {
+            set target [dict get $swaps $target]
+        }
         set target [file normalize [file join $folder $target]]
         if {![file exists $target]} {
             error "$path includes $target, which is missing"
@@ -52,7 +56,7 @@ proc bench_deck::expand {path supplied {depth 0}} {
             continue
         }
         if {[file tail [file dirname $target]] eq "benches"} {
-            lappend lines "* from [file tail $target]" {*}[expand $target $supplied [expr {$depth + 1}]]
+            lappend lines "* from [file tail $target]" {*}[expand $target $supplied $swaps [expr {$depth + 1}]]
             continue
         }
         lappend lines ".include $target"
@@ -62,8 +66,8 @@ proc bench_deck::expand {path supplied {depth 0}} {
 
 # Runs one deck in folder NAME under $SIGNOFF_DIR; an ngspice error fails.
 # TRANSFORM, a command prefix, gets the expanded deck's lines and returns
-# the lines to run.
-proc bench_deck::run {deck name {transform {}}} {
+# the lines to run; SWAPS is expand's.
+proc bench_deck::run {deck name {transform {}} {swaps {}}} {
     global env
     foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
         if {![info exists env($variable)] || $env($variable) eq ""} {
@@ -82,7 +86,7 @@ proc bench_deck::run {deck name {transform {}}} {
     set folder [file join $env(SIGNOFF_DIR) $name]
     file mkdir $folder
     write_text [file join $folder .spiceinit] $spiceinit
-    set lines [expand $deck [supplied $env(SIGNOFF_NETLIST)]]
+    set lines [expand $deck [supplied $env(SIGNOFF_NETLIST)] $swaps]
     if {[llength $transform]} {
         set lines [{*}$transform $lines]
     }

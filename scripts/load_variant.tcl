@@ -3,8 +3,8 @@
 # Usage: tclsh scripts/load_variant.tcl CASE.txt FOLDER [CODE]
 # CASE.txt holds lines "element value" (c0, rm, lm, cm, r3, l3, c3) and
 # # comments. FOLDER gets the transducer with those values, copies of the
-# power deck and its fixture that include it, and variant.toml, the sign-off
-# configuration that runs them with `signoff sim`. CODE (0 to 7, default 0)
+# power deck and its trim fixture that include it, and variant.toml, the
+# sign-off configuration that runs them with `signoff sim`. CODE (0 to 7, default 0)
 # is the on-time trim the deck copy runs.
 source [file join [file dirname [info script]] model_measure.tcl]
 source [file join [file dirname [info script]] bench_deck.tcl]
@@ -76,10 +76,10 @@ set ip [file join $root ip]
 set text [read_text [file join $benches blocks.spice]]
 set text [string map [list ../ip/ $ip/] $text]
 write_text [file join $folder blocks.spice] $text
-file copy -force [file join $benches fixture.spice] [file join $benches power.sp] $folder
+file copy -force [file join $benches fixture_trim.spice] [file join $benches power.sp] $folder
 foreach {path pattern} [list [file join $folder blocks.spice] {(?n)^\.include transducer\.spice$} \
-        [file join $folder fixture.spice] {(?n)^\.include blocks\.spice$} \
-        [file join $folder fixture.spice] {(?n)^\.include trim_pins\.spice$} \
+        [file join $folder fixture_trim.spice] {(?n)^\.include blocks\.spice$} \
+        [file join $folder fixture_trim.spice] {(?n)^\.include trim_pins\.spice$} \
         [file join $folder power.sp] {(?n)^\.include fixture\.spice$}] {
     if {![regexp $pattern [read_text $path]]} {
         error "[file tail $path] no longer has the include that the copy relies on"
@@ -87,10 +87,10 @@ foreach {path pattern} [list [file join $folder blocks.spice] {(?n)^\.include tr
 }
 file copy -force [file join $benches trim_pins.spice] $folder
 
-# the code, set after the fixture because ngspice keeps a parameter's last
-# definition
+# the fixture with the trim pair, and the code set after it because ngspice
+# keeps a parameter's last definition
 set deck [file join $folder power.sp]
-write_text $deck [regsub {(?n)^\.include fixture\.spice$} [read_text $deck] ".include fixture.spice\n.param on_trim=$code"]
+write_text $deck [regsub {(?n)^\.include fixture\.spice$} [read_text $deck] ".include fixture_trim.spice\n.param on_trim=$code"]
 
 # configuration: the sign-off's, with the power bench alone. The turn-on
 # voltage is negative where the body diode holds the node past its rail.

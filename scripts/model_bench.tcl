@@ -24,12 +24,14 @@ proc report {name value} {
 
 # Block characterisation
 #
-# The power bench runs the trim at code 0, so the model does too.
+# The power bench leaves the trim pair out (benches/fixture.spice), so the
+# model does too: code 0 with no delay and no current. The trim bench runs
+# the model with the pair's own characterisation.
 set blocks [characterise::blocks]
 set switch [dict get $blocks switch]
 set shunt [dict get $blocks shunt]
 set drive [dict get $blocks drive]
-set trim [characterise::trim]
+set trim [dict create 0 {rise_p 0 rise_n 0 fall_p 0 fall_n 0 idd 0}]
 set load [model::read_transducer [file join $root benches transducer.spice]]
 set parameters [model::parameters $vhv $vdd $switch $shunt $drive $load $trim 0]
 
@@ -121,11 +123,6 @@ foreach name {delay_p_on_ns delay_p_off_ns delay_n_on_ns delay_n_off_ns gate_p_o
 }
 report gate_p_pj [expr {[dict get $drive gate_p_on_pj] + [dict get $drive gate_p_off_pj]}]
 report gate_n_pj [expr {[dict get $drive gate_n_on_pj] + [dict get $drive gate_n_off_pj]}]
-report trim_rise_p_ns [dict get $trim 0 rise_p]
-report trim_rise_n_ns [dict get $trim 0 rise_n]
-report trim_fall_p_ns [dict get $trim 0 fall_p]
-report trim_fall_n_ns [dict get $trim 0 fall_n]
-report trim_idd_ua [dict get $trim 0 idd]
 
 report efficiency_pct [dict get $steady efficiency_pct]
 report pout_mw [dict get $steady pout_mw]

@@ -35,7 +35,9 @@ set nominal [model::read_transducer [file join $root benches transducer.spice]]
 # because the nine transistor runs alone take most of the bench's time. With
 # a settling time constant of about six cycles, 40 cycles gave the turn-on
 # voltages of 80 within 0.1 point at tt (codes 0, 2, 4 and 6 on four loads),
-# which is the model's own jitter from one cycle to the next.
+# which is the model's own jitter from one cycle to the next. The host's code
+# is chosen at tt, so at every other corner the model runs the stated code
+# alone, for its error against the transistors.
 set since [clock milliseconds]
 set model_folder [file join $work model]
 set binary [characterise::compile $model_folder]
@@ -45,7 +47,7 @@ foreach case $spread {
     lassign $case name stated changes
     set load [dict merge $nominal $changes]
     set voltages [dict create]
-    foreach code $codes {
+    foreach code [expr {$corner eq "tt" ? $codes : [list $stated]}] {
         set run ${name}_code$code
         set parameter_file [file join $model_folder $run.txt]
         characterise::write_parameters $parameter_file [model::parameters $vhv $vdd [dict get $blocks switch] \
@@ -74,17 +76,18 @@ foreach case $spread {
     }
     set search($name,choice) $choice
 }
-puts "model search, [expr {[llength $spread] * [llength $codes]}] runs of $cycles cycles: [elapsed $since] s"
+puts "model runs, [llength [array names search *,voltages]] cases at [llength [dict keys $voltages]] code(s) each, $cycles cycles: [elapsed $since] s"
 
 # The transistors
 #
-# The power bench with each case's load and the code that the host sets
+# The power bench with each case's load and the code that the host sets,
+# through the trim fixture, which puts the trim pair in
 foreach case $spread {
     lassign $case name stated changes
     set since [clock milliseconds]
     if {[catch {
         set folder [bench_deck::run [file join $root benches power.sp] power_$name \
-            [list model::load_deck $changes $stated]]
+            [list model::load_deck $changes $stated] {fixture.spice fixture_trim.spice}]
         set search($name,transistors) [characterise::power_figures [file join $folder power.dat] \
             [file join $folder post.log]]
     } message]} {
@@ -105,11 +108,14 @@ foreach code $codes {
 }
 append header [format " %6s  %7s %7s %7s %7s" pick vds_on eff pout model_eff]
 puts $header
-set changed {}
 foreach case $spread {
     lassign $case name stated changes
     set line [format "%-11s %6d" $name $stated]
     foreach code $codes {
+        if {![dict exists $search($name,voltages) $code]} {
+            append line [format " %7s" -]
+            continue
+        }
         set value [dict get $search($name,voltages) $code]
         if {[string is double -strict $value]} {
             append line [format " %7.3f" $value]
@@ -131,20 +137,12 @@ foreach case $spread {
         append line [format " %7s" failed]
     }
     puts $line
-    if {$search($name,choice) ne $stated} {
-        lappend changed $name
-    }
 }
 puts ""
 
-# The host's code is chosen at tt and held at every other corner, so there
-# the search's own choice only goes to the log.
+# The host's code is chosen at tt and held at every other corner
 if {$corner ne "tt"} {
-    if {[llength $changed]} {
-        puts "A choice at $corner would differ from the stated code for [join $changed {, }]; the stated codes ran."
-    } else {
-        puts "A choice at $corner would keep every stated code."
-    }
+    puts "At $corner the model ran the stated codes alone (-: not run), because the host's code is chosen at tt."
 }
 
 if {[llength $failures]} {

@@ -101,8 +101,16 @@ foreach {name file message} {
     } -returnCodes error -match glob -result $message
 }
 
-# The power deck with a case's load and code
-set deck [bench_deck::expand [file join $root benches power.sp] {}]
+# The power deck with a case's load and code, through the trim fixture
+set swaps {fixture.spice fixture_trim.spice}
+set deck [bench_deck::expand [file join $root benches power.sp] {} $swaps]
+
+test deck-pair-1 "the power bench itself leaves the trim pair out" -body {
+    llength [lsearch -all -regexp [bench_deck::expand [file join $root benches power.sp] {}] {dashu_on_trim$}]
+} -result 0
+test deck-pair-2 "the trim fixture puts both copies in, cross-connected" -body {
+    lmap line [lsearch -all -inline -regexp $deck {dashu_on_trim$}] {lrange $line 1 2}
+} -result {{phase_p trim_n} {phase_n trim_p}}
 
 proc changed {before after} {
     set result {}

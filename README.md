@@ -135,8 +135,14 @@ The power bench drives the core's phases from bench sources through kit
 buffers and leaves the power switch out, because its 49 transistors made the
 bench, which runs 56 times in CI, about 46% slower while moving efficiency by
 under 0.01 point (95.47% against 95.48% at tt on the previous drawing of the
-bridge). The wake, burst and powerdown benches run the macro's whole path
-(benches/macro.spice). The sequencer's own supply power in a burst is also
+bridge). It leaves the trim pair out as well: at code 0 the pair passes both
+edges within a nanosecond and moved efficiency by 0.01 point (95.51% against
+95.50% at tt) and the turn-on voltage by 0.03 point (3.194% against 3.226%),
+while its 68 transistors made each power run about 1.8 times as long (74 s
+against 42 s, runs profile-trim and profile-link). The trim bench's power
+runs put the pair back in (benches/fixture_trim.spice). The wake, burst,
+powerdown and interlock benches run the macro's whole path, the trim pair
+among it (benches/macro.spice). The sequencer's own supply power in a burst is also
 left out of the power bench's total: 3.70 uW at tt and 2.90 uW at ss_hot on
 its routed netlist (runs seqpower-routed-tt and seqpower-routed-ss_hot),
 about 0.02 point of efficiency.
