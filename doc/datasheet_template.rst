@@ -161,7 +161,8 @@ capacitance-only extraction and the other blocks as schematics with their
 wire estimates, the sequencer co-simulated in Icarus or, in the powerdown
 bench, its routed netlist on the kit's transistor-level cells),
 schematic (the same power bench with the output stage as its schematic, run
-by ``make datasheet-schematic``), bridge (the drawn cell's own sign-off) and
+by ``make datasheet-schematic``), bridge (the drawn cell's own sign-off),
+block (a block's own bench in the same sign-off run, on its schematic) and
 model (the real-number model, parameterised at the same corner from block
 simulations of the same netlists). Min and max are taken over the corners,
 each at its own vhv unless the parameter names 3.0 V, and typ is tt.
@@ -183,7 +184,9 @@ Wake-up and power-down
 The power-down current adds the core's worst case to the sequencer's worst
 share: the power switch's own current with the routed sequencer unpowered
 behind its header, what the running clock delivers into the unpowered
-block, and the count inputs' current. The header's drop is taken while the
+block, and the count inputs' current. The core's case includes the trim
+pair, which sits on the always-on vdd with no static path and leaks up to
+about 0.1 uA at ff_hot and 85 C. The header's drop is taken while the
 routed sequencer wakes and starts its first burst at 3.928 MHz.
 
 Duty-ratio trim

@@ -7,11 +7,12 @@ case S1, the review of the first whole circuit added R13 to R17, the review of
 the drawn core added L1 to L3, and the review of the sequencer, its
 co-simulation and the model added Q1 to Q6. An independent review of the drawn
 core, the sequencer and the model added R18 to R28, and the review of the
-power-gated sequencer and the duty-ratio trim added T1 to T5. The table keeps
-each finding with the test or run that covers it and whether that has run.
-"Signoff" means the bench runs in every ``signoff run signoff/dashu.toml``, so
-in CI, at every corner the row names. Runs named here are listed in the
-README.
+power-gated sequencer and the duty-ratio trim added T1 to T5, the review of
+the first release R29 and R30, and the review of the supply network and the
+phased channels C1 to C6. The table keeps each finding with the test or run
+that covers it and whether that has run. "Signoff" means the bench runs in
+every ``signoff run signoff/dashu.toml``, so in CI, at every corner the row
+names. Runs named here are listed in the README.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +93,10 @@ README.
        both configurations with five faults, the model, the logic bench and
        the stock flow, took 21 min 48 s on 8 cores (run gated-8) and
        61 min 25 s on 2 cores with taskset (run gated-2), with the power
-       switch in the wake, burst and powerdown benches.
+       switch in the wake, burst and powerdown benches. With the trim, its
+       block, interlock and trim benches and a sixth fault, it took 39 min
+       15 s on 8 cores (run split-8) and 102 min 37 s on 2 (run split-2):
+       the 30-minute budget is missed again and stands in signoff/pending.
    * - R8
      - Every on HV gate sees 3.6 V at vhv = 3.6 V.
      - serious
@@ -514,25 +518,27 @@ README.
        sequencer always leaves a dead quarter.
      - serious
      - Break before make in ``dashu_on_trim``: each copy's rising edge
-       waits until the other copy's output has been low for 2.0 to 3.3 ns,
+       waits until the other copy's output has been low for 2.4 to 4.2 ns,
        which covers the P path turning off up to 0.4 ns after the N path
        turns on. In normal running the other output fell a dead quarter
        earlier, so no edge waits.
      - Block bench ``on_trim`` (signoff): own row ``trim_interlock`` (at
-       least 1 ns), N's output 2.13 ns after P's at tt and 2.02 to 3.30 ns
+       least 1 ns), N's output 2.67 ns after P's at tt and 2.37 to 4.22 ns
        over the corners when both phases swap at once at code 7 (run
-       trim-corners). Interlock bench (signoff): own row ``trim_overlap``
-       at code 7 with ``rst_n`` low at 0.8 of a P quarter and ``en`` low for
-       10 ns at half of one, 0 ns at every corner. N's gate comes on 1.9 to
-       3.0 ns after P's goes off after the reset and 9 to 24 ns after it
-       after the short low, with P held 76 to 114 ns (run
-       interlock-corners). fault_trim_interlock, the start gate no longer
-       reading ``busy``, gives 68 to 100 ns of overlap (run interlock-fault,
-       and in CI). The short low on ``en`` also drops ``en_hv`` for a moment,
-       so the drivers take P off 11 to 15 ns after the edge and P comes back
-       on 32 to 53 ns after it, while the trim still holds it, with ``out``
-       at 3.12 V on 3.3 V at tt and 2.71 V on 3.0 V at ss_hot: one P edge at
-       up to 10% of vhv, at a short low on ``en`` only.
+       split-8), at least 2.11 ns at the 14 crossings (run crossings-trim).
+       Interlock bench (signoff): own row ``trim_overlap`` at code
+       7 with ``rst_n`` low at 0.8 of a P quarter and ``en`` low for 10 ns
+       at half of one, 0 ns at every corner. N's gate comes on 2.2 to 3.6 ns
+       after P's goes off after the reset and 9.3 to 24.1 ns after it after
+       the short low, with P held 76 to 115 ns (run split-8).
+       fault_trim_interlock, the start gate no longer reading the other
+       copy, gives 68.5 to 100.5 ns of overlap (run split-8). The short low
+       on ``en`` also drops ``en_hv`` for a moment, so the drivers take P
+       off 11 to 15 ns after the edge and P comes back on 32 to 53 ns after
+       it, while the trim still holds it, with ``out`` at 3.12 V on 3.3 V
+       at tt and 2.71 V on 3.0 V at ss_hot: one P edge at up to 10% of vhv,
+       at a short low on ``en`` only (run interlock-corners, on the
+       48-transistor block; not measured again on the 34-transistor one).
    * - T5
      - The host sets one static code, but a bench that picks the code again
        at each corner overstates the trim: code 4 spans 33 to 69 ns over
@@ -544,12 +550,14 @@ README.
        run those codes at tt, ss_hot and ff_hot. At ss_hot and ff_hot the
        model runs the stated codes alone, for its error against the
        transistors, and makes no choice.
-     - Trim bench (signoff), run trim-8: worst turn-on voltage 7.18% at tt,
-       7.95% at ss_hot and 6.94% at ff_hot, at least 11.47 mW and 94.11%.
-       At ss_hot the search would change 5 of the 9 codes and at ff_hot all
-       9. Own row ``trim_code_loss`` (at most 0.5 point at tt): the stated
-       codes lose 0.056 point in the model against the search's picks,
-       which moved for two near ties (c0_low10, c0_high10).
+     - Trim bench (signoff), run split-8: worst turn-on voltage 7.18% at
+       tt, 7.95% at ss_hot and 6.94% at ff_hot, at least 11.47 mW and
+       94.11%. In run trim-8, where the model still searched at every
+       corner, the search would have changed 5 of the 9 codes at ss_hot and
+       all 9 at ff_hot. Own row ``trim_code_loss`` (at most 0.5 point at
+       tt): the stated codes lose 0.056 point in the model against the
+       search's picks, which moved for two near ties (c0_low10,
+       c0_high10).
    * - R28
      - The documents stated device voltages without citing the kit's
        rating, a netlist comment called the lengths rated for 3.6 V, runs
@@ -566,6 +574,75 @@ README.
        README's run table.
      - Reading. Every run named in doc/ was checked against the README's run
        table at this release.
+   * - R29
+     - Every bench feeds the macro from ideal supplies. With one bond per
+       supply, the hard-switched edges at wake-up, in a burst's first cycles
+       and at a reset in a burst (up to 0.66 A from vhv) lift the macro's
+       vss by 0.46 V and bring vdd less vss inside to 0.58 V for 1 to 3.4 ns
+       at a time, which the co-simulated sequencer cannot see.
+     - serious
+     - The plan's stated package in the benches that see hard edges, several
+       supply pads, damped decoupling inside the macro if the budgets need
+       it, and rows on the internal supplies.
+     - Open: not built. The package, the wake bench through it and the rows
+       on the internal supplies are the next issue's work, and no bench
+       covers the finding yet.
+   * - R30
+     - Every burst ends with a dead quarter and then the park's N quarter,
+       so N turns on hard from vhv once a burst, about 7 nJ and a peak near
+       2 A.
+     - minor
+     - The burst's last N quarter runs straight into the park with N held.
+     - Open: not built. The sequencer is unchanged since that review, and
+       the logic bench has no case on it yet.
+   * - C1
+     - The trim delays only the falling edge that starts each swing, so a
+       channel's fundamental lags by about half the extension, and a phase
+       row with different codes per channel fails by construction.
+     - serious
+     - The phase row holds at equal codes on equal loads, and the array bench
+       prints each channel's shift against code 0 for its own code.
+     - Open: the array is not built (signoff/pending, dashu_array).
+   * - C2
+     - With ``out`` idling low, each channel's first edge comes at 1.65 us
+       plus code times 127.3 ns, past the 1.8 us budget from code 2.
+     - serious
+     - The array's wake row runs at codes 0, 2, 4, 6 from ``out`` low with a
+       limit of 1.8 us plus code times 127.3 ns a channel.
+     - Open: the array is not built (signoff/pending, dashu_array).
+   * - C3
+     - Masks and codes sampled at the reset release follow ``rst_n``, so a
+       mask written in a burst and a reset open both switches of a parked
+       channel with current still flowing.
+     - serious
+     - Masks and codes captured when ``en`` rises and held until it falls,
+       the mask in always-on latches, each channel's ``bias_en`` through
+       gates only.
+     - Open: the phaser and the array are not built (signoff/pending,
+       dashu_array).
+   * - C4
+     - A masked channel's phases still toggle its trim pair and shifter
+       inputs, about 0.13 uA.
+     - minor
+     - The isolation holds a masked channel's phases low; a 0.5 uA row from
+       both supplies.
+     - Open: the array is not built (signoff/pending, dashu_array).
+   * - C5
+     - The array's benches add 100 to 135 core-minutes to CI.
+     - serious
+     - CI runs the array at ss_hot only; the other corners and cases are make
+       targets whose results are recorded.
+     - Open: the array is not built. CI already misses its 30-minute budget
+       on 8 cores without it (doc/failures.rst, signoff/pending).
+   * - C6
+     - Only leaves are listed and the decks join them through schematic
+       hierarchy, so the assembled macro is never signed off: a swap of
+       nets between leaves passes every leaf's checks.
+     - serious
+     - A configuration of kind analog for the assembled macro: DRC, LVS and
+       the efficiency row on its whole extraction.
+     - Open: the macro's assembly is not drawn, which comes after the
+       phased channels.
 
 The sequencer's power-down share
 --------------------------------

@@ -553,8 +553,9 @@ cores), the burst bench's operating point failed at ss_cold although the
 trim outputs start low, and four rows gave no value there. The deck now sets
 ngspice's ``rshunt`` to 1 Tohm as the power and powerdown decks do, and its
 operating point converges at ss_cold at the first gmin stepping (run
-burst-shunt-ss_cold, stopped after the operating point). A whole CI run on
-that change has not been made yet.
+burst-shunt-ss_cold, stopped after the operating point). The burst bench
+then met its rows at ss_cold in run split-burst-ss_cold and in the whole CI
+run split-8, with the trim pair beside the core.
 
 CI past its budget with the trim pair in every whole-circuit bench
 ------------------------------------------------------------------
@@ -562,8 +563,8 @@ CI past its budget with the trim pair in every whole-circuit bench
 With the pair in dashu_core, every bench that ran the core ran the pair's 68
 transistors as well, and a power run at tt took 74 s against 42 s with the
 pair replaced by a link (runs profile-trim and profile-link, the same deck
-from run trim-8, two runs at once): the time a Newton iteration takes grew by
-about 60% for 4% more time points. The power bench runs 56 times in CI and
+from run trim-8, two runs at once): in the pre-run the time a Newton iteration
+takes grew by about 60%, for 4% more time points. The power bench runs 56 times in CI and
 once more in each model run, so run trim-8 took 49 min 53 s on 8 cores
 against the 30-minute budget. At code 0 the pair passes both edges within a
 nanosecond and moved efficiency by 0.01 point and the turn-on voltage by
@@ -573,4 +574,22 @@ it out as it leaves the switch out; the model bench, whose transistor run is
 the power bench, runs the model with no trim, and the trim bench's power runs
 put the pair back in through benches/fixture_trim.spice. At ss_hot and
 ff_hot the trim bench's model runs only the stated codes, since the host's
-code is chosen at tt.
+code is chosen at tt (20 s there against 90 s for the search at tt). A
+power run now takes 0.73 min on average in CI, and the model bench 2.2 min
+against 3.9 (run split-8).
+
+The whole CI run then took 39 min 15 s on 8 cores (run split-8), still
+against 30. The trim bench is now the sign-off's longest path: its three
+runs start about 14 minutes in, once the locked rows' runs have all begun,
+and take 13.2 to 14.7 minutes each, against the plan's 10 minutes a corner
+on one thread (14.6 minutes at tt in run trim-alone-tt, one thread beside
+six other runs). Nine transistor power runs with the pair take 75 to 84 s
+each, over 11 minutes of it, and the pair's 68 transistors are in all of
+them. Three attempts are recorded for each budget: the block cut from 48 to
+34 transistors (run trim-lean), the model search at 40 cycles instead of
+80, and this change (the pair out of the power and model benches, the model
+at the stated codes alone at the hot corners). Both budgets stay in
+signoff/pending. What is left to try: start the trim bench's power runs
+from the model's steady state at the stated code instead of the five-cycle
+pre-run, which is 5.1 us of each run's 13.3 us, and share the static code
+decoding between the two copies.

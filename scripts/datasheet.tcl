@@ -75,8 +75,9 @@ foreach corner $corners {
 # bench that no corner bears on.
 proc values {view bench figure condition} {
     global figures corners
-    # the model, logic and flow benches run in the whole circuit's sign-off
-    set source [expr {$view in {model logic routed} ? "extracted" : $view}]
+    # the model, logic and flow benches and the block benches run in the
+    # whole circuit's sign-off
+    set source [expr {$view in {model logic routed block} ? "extracted" : $view}]
     if {![dict exists $figures $source $bench]} {
         error "no $bench runs in the $view view"
     }
@@ -232,15 +233,15 @@ foreach code {0 1 2 3 4 5 6 7} {
     lappend trim_rows $cells
 }
 set trim_steps [list \
-    [row "Step from one code to the next, shortest" extracted on_trim step_min_ns "" ns "at least 8.255"] \
-    [row "Step from one code to the next, longest" extracted on_trim step_max_ns "" ns "at most 17.145"] \
-    [row "Code 0, phase to trim output, rising" extracted on_trim code0_rise_ns "" ns "at most 2"] \
-    [row "Code 0, phase to trim output, falling" extracted on_trim code0_fall_ns "" ns "at most 2"] \
-    [row "Rising-edge delay, P copy less N copy" extracted on_trim rise_match_ns "" ns "at most 0.5"] \
-    [row "Dead time left at code 7" extracted on_trim dead_min_ns "" ns "at least 120"] \
-    [row "Break before make, N after P at a swap" extracted on_trim interlock_ns "" ns "at least 1"] \
-    [row "Supply current of the pair at code 7" extracted on_trim idd_ua "" uA "at most 20"] \
-    [row "Supply current of the pair with both phases low" extracted on_trim idd_off_na "" nA ""] \
+    [row "Step from one code to the next, shortest" block on_trim step_min_ns "" ns "at least 8.255"] \
+    [row "Step from one code to the next, longest" block on_trim step_max_ns "" ns "at most 17.145"] \
+    [row "Code 0, phase to trim output, rising" block on_trim code0_rise_ns "" ns "at most 2"] \
+    [row "Code 0, phase to trim output, falling" block on_trim code0_fall_ns "" ns "at most 2"] \
+    [row "Rising-edge delay, P copy less N copy" block on_trim rise_match_ns "" ns "at most 0.5"] \
+    [row "Dead time left at code 7" block on_trim dead_min_ns "" ns "at least 120"] \
+    [row "Break before make, N after P at a swap" block on_trim interlock_ns "" ns "at least 1"] \
+    [row "Supply current of the pair at code 7" block on_trim idd_ua "" uA "at most 20"] \
+    [row "Supply current of the pair with both phases low" block on_trim idd_off_na "" nA ""] \
 ]
 
 # Trim search: each transducer of the stated spread at the code that the

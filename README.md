@@ -57,14 +57,15 @@ PDK_ROOT and FLOW_HOME name others. The tools `signoff`, `ngspice` (with its
 Icarus library for d_cosim), `magic`, `iverilog`, `yosys`, `openroad` and
 `klayout` come with the machine image; .ci/run checks that they are there.
 Both commands ran in a fresh clone with an empty environment apart from
-PDK_ROOT and PATH and an empty HOME (runs demo-fresh and gated-8).
+PDK_ROOT and PATH and an empty HOME (runs demo-split and split-8).
 
 ## Results
 
-Run **gated-8** is the whole `.ci/run` of 23 December 2026 on 8 cores, in a
+Run **split-8** is the whole `.ci/run` of 23 December 2026 on 8 cores, in a
 clean clone with an empty HOME: `signoff run signoff/dashu_bridge.toml`, then
-`signoff run signoff/dashu.toml`, which both end SIGNOFF PASS with
-signoff/pending empty. In the second, dashu_bridge is its capacitance-only
+`signoff run signoff/dashu.toml`, which both end SIGNOFF PASS. signoff/pending
+holds the array, which is not built, and the two time budgets that CI still
+misses (see the run table). In the second, dashu_bridge is its capacitance-only
 extraction (fingers merged, see below), every other analog block is
 schematic with its wire estimates (the view "bridge extracted"), and the
 sequencer is co-simulated (wake, burst) or its routed netlist on
@@ -76,32 +77,33 @@ The release runs `signoff run signoff/dashu_bridge.toml --release` and
 release-dashu, 23 December 2026, in a working tree with the locked limits
 beside it, so that the lock check compared them) both end SIGNOFF PASS, the
 second with its 34 rows met and its four faults caught. They took 83 s and
-26 min 39 s on six cores.
+26 min 39 s on six cores. They were made before the trim, and no release run
+has been made since.
 
 | Row | Figure | Limit | Worst | Where | tt |
 |---|---|---|---|---|---|
 | function_typical | zero-voltage cycles of the last 8 | at least 8 | 8 | tt | 8 |
 | function | zero-voltage cycles of the last 8 | at least 8 | 8 | every corner | 8 |
-| efficiency | efficiency at vhv 3.0 V (%) | at least 70 | 94.73 | ss_hot | 95.37 |
-| efficiency (dashu_bridge.toml) | the same in the bridge's own configuration (%) | at least 70 | 94.73 | ss_hot | 95.36 |
-| output_power | fundamental power in Rm at vhv 3.0 V (mW) | at least 11 | 13.50 | ss_hot | 13.76 |
+| efficiency | efficiency at vhv 3.0 V (%) | at least 70 | 94.75 | ss_hot | 95.36 |
+| efficiency (dashu_bridge.toml) | the same in the bridge's own configuration (%) | at least 70 | 94.75 | ss_hot | 95.37 |
+| output_power | fundamental power in Rm at vhv 3.0 V (mW) | at least 11 | 13.50 | ss_hot | 13.75 |
 | third_harmonic | third harmonic of `out` (dBc) | at most −12 | −14.30 | ff_hot | −14.51 |
-| zvs | turn-on Vds (% of vhv) | at most 10 | 4.031 | ss_hot | 3.217 |
-| zvs_mismatch | turn-on Vds, 20 mismatch samples at tt and ss_hot (% of vhv) | at most 10 | 4.050 | ss_hot | 3.20 to 3.24 |
+| zvs | turn-on Vds (% of vhv) | at most 10 | 4.008 | ss_hot | 3.221 |
+| zvs_mismatch | turn-on Vds, 20 mismatch samples at tt and ss_hot (% of vhv) | at most 10 | 4.030 | ss_hot | 3.20 to 3.24 |
 | wake_bias | enable to reference within 5% (us) | at most 2 | 0.581 | ss_hot | 0.326 |
 | wake_first_edge | enable to first edge of `out` (us) | at most 2 | 1.593 | ss_hot | 1.562 |
-| wake_first_zvs | enable to first zero-voltage cycle (us) | at most 25 | 11.21 | ss_cold, ss_hot | 10.19 |
-| powerdown_current | current with enable low, core and sequencer (uA) | at most 10 | 0.112 | ff_hot, 85 C | 0.035 |
+| wake_first_zvs | enable to first zero-voltage cycle (us) | at most 25 | 11.21 | ss_hot | 10.19 |
+| powerdown_current | current with enable low, core and sequencer (uA) | at most 10 | 0.204 | ff_hot, 85 C | 0.051 |
 | supply_power | total power at vhv 3.3 V (mW) | at most 40 | 17.47 | tt | 17.47 |
 | bias_startup | reference 2 us after the supply ramp (%) | at least 90 | 99.999 | ss_hot | 100.0 |
-| model_agreement | model efficiency against the transistors (points) | at most 3 | 0.11 | tt | 0.11 |
+| model_agreement | model efficiency against the transistors (points) | at most 3 | 0.12 | tt | 0.12 |
 | logic_bench | failures of the sequencer's self-checking bench | 0 | 0 | no corner | |
 | logic_reset | sequencer outputs unknown after reset | 0 | 0 | no corner | |
 | flow_setup | setup slack, routed, slow and fast, 5% derate (ns) | at least 0 | 200.457 | no corner | |
 | flow_hold | hold slack, the same (ns) | at least 0 | 0.130 | no corner | |
 | flow_violations | routing DRC and antenna violations | 0 | 0 | no corner | |
 | flow_derate | derate applied early and late (%) | at least 5 | 5 | no corner | |
-| efficiency_stretch | efficiency at tt (%), stretch row | at least 80 | 95.51 | tt | 95.51 |
+| efficiency_stretch | efficiency at tt (%), stretch row | at least 80 | 95.50 | tt | 95.50 |
 | powerdown_sequencer | sequencer's share of the power-down current (uA), own row | at most 0.5 | 0.060 | ff_hot, 85 C | 0.022 |
 | powerdown_clock | the running clock's part of that share (uA), own row | at most 0.5 | 0.016 | ff_hot, 85 C | 0.013 |
 | header_drop | vdd less `vdd_seq` while the sequencer wakes (mV), own row | at most 50 | 29.9 | ss_cold | |
@@ -111,11 +113,25 @@ second with its 34 rows met and its four faults caught. They took 83 s and
 | burst_overlap | both switches on, park into burst and a reset in a P quarter (ns), own row | at most 0 | 0 | every corner | 0 |
 | burst_reset_excursion | `out` beyond a rail after that reset (V), own row | at most 0.3 | 0.055 | ss_hot | 0.044 |
 | powerdown_gates | gate drive left on after power-down (V), own row | at most 0.1 | 1.3e−7 | ff_hot, 85 C | 8.5e−8 |
-| skew_mismatch | P minus N delay, 20 mismatch samples at tt and ss_hot (ns), own row | −4 to 4 | −0.073 | ss_hot | −0.064 to 0.007 |
+| skew_mismatch | P minus N delay, 20 mismatch samples at tt and ss_hot (ns), own row | −4 to 4 | −0.072 | ss_hot | −0.063 to 0.007 |
 | model_vds_on | turn-on Vds in the model (% of vhv), own row | at most 10 | 4.069 | ss_hot | 3.175 |
 | model_supply_power | model's supply power against its transistor run (%), own row | at most 2 | 0.11 | tt | 0.11 |
 | model_output_power | model's fundamental power against its transistor run (%), own row | at most 2 | 0.060 | tt | 0.060 |
 | model_train_zvs | first zero-voltage cycle after each burst's first edge, model's 1 kHz train (us), own row | at most 12 | 8.66 | tt, ss_cold, ss_hot | 8.66 |
+| trim_step_min | shortest step from one trim code to the next (ns), own row | at least 8.255 | 9.14 | ff_hot | 11.14 |
+| trim_step_max | longest step (ns), own row | at most 17.145 | 16.74 | ss_hot | 13.88 |
+| trim_code0_rise | code 0, phase to trim output, rising (ns), own row | at most 2 | 0.374 | ss_cold | 0.220 |
+| trim_code0_fall | code 0, phase to trim output, falling (ns), own row | at most 2 | 0.893 | ss_hot | 0.567 |
+| trim_dead_time | dead time left at code 7 (ns), own row | at least 120 | 147.0 | ss_hot | 165.5 |
+| trim_rise_match | rising-edge delay, P copy less N copy (ns), own row | at most 0.5 | 0.0021 | ff_hot | 0.0005 |
+| trim_interlock | break before make, N's output after P's when both phases swap at code 7 (ns), own row | at least 1 | 2.37 | ff_hot | 2.67 |
+| trim_current | the pair's vdd current at code 7 (uA), own row | at most 20 | 6.24 | ff_hot | 5.68 |
+| trim_overlap | both switches on at code 7, `rst_n` and a 10 ns low on `en` in a P quarter (ns), own row | at most 0 | 0 | every corner | 0 |
+| trim_vds_on | trim bench: worst turn-on Vds over the stated spread at the stated codes, vhv 3.0 V (% of vhv), own row | at most 10 | 7.951 | ss_hot | 7.179 |
+| trim_efficiency | trim bench: worst efficiency over the spread (%), own row | at least 90 | 94.11 | ss_hot | 94.96 |
+| trim_output_power | trim bench: least fundamental power in Rm over the spread (mW), own row | at least 11 | 11.47 | ss_hot | 11.64 |
+| trim_model_error | trim bench: model less transistor efficiency at the stated codes (points), own row | at most 3 | 0.73 | ss_hot | 0.55 |
+| trim_code_loss | trim bench: the stated codes' loss in the model against the search's picks (points), own row | at most 0.5 | 0.056 | tt | 0.056 |
 
 The efficiency row of signoff/dashu_bridge.toml runs the power bench with
 only the bridge listed and the other blocks included as schematic, and that
@@ -125,11 +141,15 @@ share. That share is the power switch's own vdd current with the routed
 sequencer (211 cells) unpowered behind its header, what the running clock
 delivers into the unpowered block's input pins, and the count inputs'
 current, with `en` low and the clock running or stopped, or vdd lost. The
-header's drop is taken while the routed sequencer wakes and runs into its
-first P quarter at 3.928 MHz. The planted faults fault_shunt_units
-(spec:zvs), fault_shunt_units_model (spec:model_vds_on), fault_startup_cut
-(spec:wake_bias), fault_dead_quarter (spec:logic_bench) and
-fault_bridge_finger (lvs) are all caught in run gated-8.
+core's part includes the trim pair on the always-on vdd, which has no static
+path but leaks about 0.1 uA at ff_hot and 85 C (96 nA with both phases low
+in the trim block's bench), about the rise from 0.112 uA in run gated-8,
+before the trim. The header's drop is taken while the routed sequencer wakes
+and runs into its first P quarter at 3.928 MHz. The planted faults
+fault_shunt_units (spec:zvs), fault_shunt_units_model (spec:model_vds_on),
+fault_startup_cut (spec:wake_bias), fault_dead_quarter (spec:logic_bench),
+fault_trim_interlock (spec:trim_overlap) and fault_bridge_finger (lvs) are
+all caught in run split-8.
 
 The power bench drives the core's phases from bench sources through kit
 buffers and leaves the power switch out, because its 49 transistors made the
@@ -147,38 +167,39 @@ left out of the power bench's total: 3.70 uW at tt and 2.90 uW at ss_hot on
 its routed netlist (runs seqpower-routed-tt and seqpower-routed-ss_hot),
 about 0.02 point of efficiency.
 
-Other figures of run gated-8 at tt: Ron 1.42 Ω (P) and 1.44 Ω (N), P minus N
+Other figures of run split-8 at tt: Ron 1.42 Ω (P) and 1.44 Ω (N), P minus N
 delay −0.034 ns, largest HV |Vds| 3.30 V and |Vgs| 3.31 V in the power bench
 (3.60 V and 3.61 V at ff_hot) and 3.65 V |Vds| in the burst bench at
-ff_hot, reference current 5.06 uA. The model gives 95.62% against the
-transistors' 95.51% at tt and, over a 1 kHz train at 20% duty, 3.55 mW
+ff_hot, reference current 5.09 uA. The model gives 95.62% against the
+transistors' 95.50% at tt and, over a 1 kHz train at 20% duty, 3.55 mW
 average supply power, 3.29 mW average fundamental power in Rm and the first
 zero-voltage cycle 8.66 us after each burst's first edge.
 
 ![burst at tt](doc/burst_tt.png)
 
-The plot (`make demo`, run **demo-fresh** of 23 December 2026, bridge
-extracted) shows the burst bench at tt: the wake-up from `out` idling high,
-the last three carrier cycles before the reset with each switch turning on
-after the node has reached its rail, `rst_n` pulsed low late in a P quarter,
-which goes straight to the park, and the motional current building up over
-the first 10 us. The datasheet's plots are from run gated-8.
+The plot (`make demo`, run **demo-split** of 23 December 2026, bridge
+extracted, trim at code 0) shows the burst bench at tt: the wake-up from
+`out` idling high, the last three carrier cycles before the reset with each
+switch turning on after the node has reached its rail, `rst_n` pulsed low
+late in a P quarter, which goes straight to the park, and the motional
+current building up over the first 10 us. The datasheet's plots are from run
+split-8.
 
 ### Extracted against schematic
 
 The power bench of signoff/dashu.toml at each corner's own vhv, with the
-bridge as its merged extraction (run gated-8) and as its schematic (run
-schematic-final, `--schematic --samples 0`, 22 December 2026, on the same
-schematic). The schematic of the drawn cell has no wire estimates; the
-extraction adds the wiring capacitance below.
+bridge as its merged extraction (run split-8) and as its schematic (run
+split-schematic, `make datasheet-schematic`, on the same commit). Both leave
+the trim pair out. The schematic of the drawn cell has no wire estimates;
+the extraction adds the wiring capacitance below.
 
 | Figure | tt, extracted | tt, schematic | ss_hot, extracted | ss_hot, schematic |
 |---|---|---|---|---|
-| efficiency_pct | 95.51 | 95.37 | 94.73 | 94.64 |
-| vds_on_pct | 3.217 | 3.293 | 4.031 | 4.069 |
-| skew_ns | −0.034 | 0.127 | −0.050 | 0.180 |
-| delay_p_ns | 2.998 | 3.113 | 3.743 | 3.904 |
-| delay_n_ns | 3.033 | 2.986 | 3.793 | 3.724 |
+| efficiency_pct | 95.50 | 95.40 | 94.75 | 94.65 |
+| vds_on_pct | 3.221 | 3.273 | 4.008 | 4.053 |
+| skew_ns | −0.034 | 0.127 | −0.051 | 0.178 |
+| delay_p_ns | 3.008 | 3.123 | 3.760 | 3.922 |
+| delay_n_ns | 3.043 | 2.997 | 3.811 | 3.744 |
 
 | Net | Wiring capacitance added by the extraction |
 |---|---|
@@ -188,16 +209,16 @@ extraction adds the wiring capacitance below.
 
 With the extraction the P path is about 0.12 to 0.16 ns faster and the N
 path about 0.05 to 0.07 ns slower, so the skew changes sign but stays within
-0.2 ns, and efficiency is 0.1 point higher and vds_on 0.04 to 0.08 point
-lower. The extracted netlist carries the drawn junction areas where the
-schematic has the kit's estimate from the finger count; which of the
-differences causes the shifts has not been traced. Magic extracts the 572
-fingers one by one; `make extracted` merges the parallel ones into six
-devices, as LVS does, because a power run on the unmerged netlist took 6 min
-instead of 42 s. On the previous drawing, at tt and vhv 3.0 V, the two
-netlists agreed within 0.03 point of efficiency and 0.01 point of vds_on
-(runs merged-tt and fingers-tt, doc/failures.rst); that comparison was not
-repeated on the redrawn cell.
+0.2 ns, and efficiency is 0.1 point higher and vds_on 0.05 point lower. The
+extracted netlist carries the drawn junction areas where the schematic has
+the kit's estimate from the finger count; which of the differences causes
+the shifts has not been traced. Magic extracts the 572 fingers one by one;
+`make extracted` merges the parallel ones into six devices, as LVS does,
+because a power run on the unmerged netlist took 6 min instead of 42 s. On
+the previous drawing, at tt and vhv 3.0 V, the two netlists agreed within
+0.03 point of efficiency and 0.01 point of vds_on (runs merged-tt and
+fingers-tt, doc/failures.rst); that comparison was not repeated on the
+redrawn cell.
 
 ### Layout
 
@@ -228,9 +249,12 @@ extracted.
 ### Crossings
 
 Each block's shortest bench ran once at the 14 crossings of the
-specification's ranges (`make crossings`, run crossings-gated of 23 December
-2026, schematic bridge, the power switch included). All 590 entries met
-their limit or budget; doc/crossings.rst holds the table.
+specification's ranges (`make crossings`, run crossings-trim of 23 December
+2026, schematic bridge, the power switch and the trim block included). All
+702 entries met their limit or budget; doc/crossings.rst holds the table.
+The trim's steps span 9.03 to 17.01 ns there, against 8.255 and 17.145 ns,
+with at least 146 ns of dead time at code 7 and at least 2.11 ns of break
+before make.
 
 ## Sign-off
 
@@ -275,35 +299,67 @@ Other targets:
 ## Run table
 
 Every bench steps at most 0.5 ns and runs one ngspice thread. Minutes per
-run are wall-clock times of single runs in run gated-8, where eight runs
+run are wall-clock times of single runs in run split-8, where eight runs
 share eight cores, taken from each run folder's files. The power bench runs
 the bridge as its merged extraction.
 
 | Bench | Steps | Simulated | Runs per CI | Minutes per run |
 |---|---|---|---|---|
-| power | pre-run of five cycles from the stated state, then four settling and four measured from the fitted one | 5.1 + 8.2 us | 48 in dashu.toml (4 corners at their own vhv and at 3.0 V, 20 mismatch samples each at tt and ss_hot), 4 in dashu_bridge.toml, 4 for fault_shunt_units | 0.65 (at most 0.80) |
-| wake | 4 cases in one transient: `out` held high and low, the clock's first edge just after and just before the sequencer's reset release, four co-simulated sequencers and power switches | 3 us | 4, and 4 for fault_startup_cut | 1.58 (at most 1.69) |
-| burst | whole circuit from `en` with the co-simulated sequencer and the power switch, about 32 carrier cycles, then `rst_n` pulsed late in a P quarter | 34 us | 4 | 3.93 (at most 4.09) |
-| powerdown | command: 7 core cases (`en` low, and vdd lost with vhv held, phases frozen in P, the park and a dead quarter, and vhv with no vdd), the routed sequencer behind the header with `en` low, clock running and stopped, and vdd lost, and the sequencer woken through its first P quarter | 7 × 5 us + 3 × 0.26 us + 1.40 us | 5 (4 at 85 C and ss_cold at 0 C for header_drop) | 6.53 (at most 6.61) |
-| startup | fast and slow vhv ramps together | 14.5 us | 4 | 0.35 |
-| model | command: switch, array and drive decks, the model's steady state and 1 kHz train in Icarus with the sequencer's RTL, and the transistor power run | | 4, and 4 for fault_shunt_units_model | 2.70 |
-| logic | command: Icarus testbench and reset test on the RTL and the routed netlist | | 1, and 1 for fault_dead_quarter (with the stock flow) | 0.20 |
-| flow | command: the stock flow's reports (the flow itself runs in `make flow`, about 1.3 min) | | 1 | 0.00 |
+| power | pre-run of five cycles from the stated state, then four settling and four measured from the fitted one; the core without the trim pair | 5.1 + 8.2 us | 48 in dashu.toml (4 corners at their own vhv and at 3.0 V, 20 mismatch samples each at tt and ss_hot), 4 in dashu_bridge.toml, 4 for fault_shunt_units, 1 in each model run | 0.73 (at most 0.90) |
+| wake | 4 cases in one transient: `out` held high and low, the clock's first edge just after and just before the sequencer's reset release, four co-simulated sequencers, power switches and trim pairs | 3 us | 4, and 4 for fault_startup_cut | 2.80 (at most 3.27) |
+| burst | whole circuit from `en` with the co-simulated sequencer, the power switch and the trim pair, about 32 carrier cycles, then `rst_n` pulsed late in a P quarter | 34 us | 4 | 7.03 (at most 7.33) |
+| powerdown | command: 7 core cases (`en` low, and vdd lost with vhv held, phases frozen in P, the park and a dead quarter, and vhv with no vdd), the routed sequencer behind the header with `en` low, clock running and stopped, and vdd lost, and the sequencer woken through its first P quarter | 7 × 5 us + 3 × 0.26 us + 1.40 us | 5 (4 at 85 C and ss_cold at 0 C for header_drop) | 7.47 (at most 8.07) |
+| startup | fast and slow vhv ramps together | 14.5 us | 4 | 0.28 |
+| model | command: switch, array and drive decks, the model's steady state and 1 kHz train in Icarus with the sequencer's RTL, and the transistor power run | | 4, and 4 for fault_shunt_units_model | 2.19 (at most 2.43) |
+| on_trim | ten trim pairs in one transient: one per code through P, dead, N, dead, one at code 7 with a reset in a P quarter, one with both phases low | 1.06 us | 4 | 0.80 (at most 0.90) |
+| interlock | two macro paths at code 7 with co-simulated sequencers, one with `rst_n` and one with a 10 ns low on `en` in a P quarter | 3.05 us | 4, and 4 for fault_trim_interlock | 1.81 (at most 1.93) |
+| trim | command: the model's block decks and the trim block's bench, the model on the 9 transducers of the spread (all 8 codes at tt, the stated code at ss_hot and ff_hot, 40 cycles each), and 9 transistor power runs with the trim pair at the stated codes | 9 × (5.1 + 8.2) us | 3 (tt, ss_hot and ff_hot at vhv 3.0 V) | 13.7 (at most 14.7) |
+| logic | command: Icarus testbench and reset test on the RTL and the routed netlist | | 1, and 1 for fault_dead_quarter (with the stock flow) | 0.17 |
+| flow | command: the stock flow's reports (the flow itself runs in `make flow`, about 1.3 min) | | 1 | 0.02 |
 
 The whole `.ci/run` in a clean clone (drawing, extraction, the stock flow,
-unit tests and both configurations with their five faults) took 21 min 48 s
-on 8 cores (run gated-8) and 61 min 25 s on 2 cores with `taskset -c 0,1` (run
-gated-2), and both gave the same figures. The plan's budget of 2.5 min a
-power run and 8 min a burst run holds.
+unit tests and both configurations with their six faults) took 39 min 15 s
+on 8 cores (run split-8), against the 30-minute budget, and 102 min 37 s on
+2 cores with `taskset -c 0,1` (run split-2). In run split-8 the sign-off of
+dashu.toml took 28.5 min for its rows and 7.7 min for its faults. The trim
+bench, whose three runs started 14 minutes in, after the runs of the locked
+rows had all begun, is its longest path: 13.2 to 14.7 min a corner against
+the plan's 10 minutes on one thread, of which its nine power runs with the
+trim pair take 75 to 84 s each. Both budgets are missed and stand in
+signoff/pending with the three attempts that doc/failures.rst records. The
+plan's budget of 2.5 min a power run and 8 min a burst run holds. On 2 cores
+the rows took 82.9 min and the faults 15.8 min, over the 100 minutes that
+the plan sets for 2 cores once the package is in. Run gated-8, before the
+trim, took 21 min 48 s on 8 cores and run gated-2 61 min 25 s on 2.
 
 ## Runs
 
-Runs named gated-*, release-*, demo-fresh, crossings-gated and the others
-listed with 23 December 2026 were made on 23 December 2026, and every other
-run named in this README and in doc/ on 22 December 2026.
+Runs named gated-*, release-*, demo-fresh, crossings-gated, the others
+listed with 23 December 2026, and every run above gated-8 were made on 23
+December 2026, and every other run named in this README and in doc/ on 22
+December 2026.
 
 | Run | Command |
 |---|---|
+| split-8 | `bash .ci/run` in a clean clone of the commit that put the trim pair beside the core, with an empty environment apart from PDK_ROOT and PATH, and an empty HOME, 8 cores |
+| split-2 | the same under `taskset -c 0,1` |
+| split-power-tt, split-model-tt, split-interlock-tt, split-trim-tt, split-wake-ss_cold, split-burst-ss_cold, split-pd-ss_cold | `signoff sim` of the power, model, interlock and trim benches at tt and of the wake, burst and powerdown benches at ss_cold, `--samples 0`, one thread each, seven at once, on the same commit |
+| demo-split | `make demo` in a clean clone of the same commit with an empty environment apart from PDK_ROOT and PATH, and an empty HOME, pinned to two cores beside run split-2: 391 s |
+| split-schematic | `make datasheet-schematic` in the clone of run split-8, after it, pinned to two cores beside run split-2 |
+| trim-alone-tt | `signoff sim signoff/dashu.toml trim --corner tt --samples 0 -j 1` pinned to one core, beside run split-2, the crossings and the datasheet's schematic runs, on the same commit |
+| profile-trim, profile-link | the power bench's deck at tt from run trim-8 run again by ngspice with `rusage`, as it was (the trim pair at code 0 in the core) and with each trim copy replaced by a 1 Ω link from its input to its output, two runs at once |
+| crossings-trim | `make crossings` with the trim block's bench, on the same commit |
+| trim-8 | `bash .ci/run` in a clean clone with the trim pair in the core, 8 cores, the same environment |
+| trim-first | `signoff run signoff/dashu.toml` in the working tree, the first with the trim (48 transistors a copy) |
+| trim-cut-1, trim-cut-2, trim-cut-3 | the trim block's bench (`signoff sim signoff/dashu.toml on_trim`) on three early cuts of the block, as doc/failures.rst describes them |
+| trim-corners | the same bench at the four corners on the 48-transistor block with bottom-plate switching |
+| trim-lean | the same bench at the four corners on the 34-transistor block |
+| interlock-corners, interlock-fault | `signoff sim signoff/dashu.toml interlock` at the four corners on the 48-transistor block, and in a copy with tests/faults/trim_interlock.patch applied |
+| check-ff_hot | `signoff sim signoff/dashu.toml power --corner ff_hot --samples 0` with four settling cycles |
+| check-ss_cold | `signoff sim signoff/dashu.toml powerdown --corner ss_cold` with the 1 Tohm shunt and no `.nodeset` |
+| burst-shunt-ss_cold | the burst bench's deck at ss_cold with the 1 Tohm shunt, stopped after the operating point |
+| cm-high2-0, cm-high2-7, cm-low4-6, cm-low4-7 | `make load-power LOAD=tests/cases/load_cm_high2.txt CORNER=tt ON_TRIM=0` and `ON_TRIM=7`, and `LOAD=tests/cases/load_cm_low4.txt` with `ON_TRIM=6` and `7`, at vhv 3.0 V |
+| cm-high2-7-first | the same at code 7 before the power deck set its 1 Tohm shunt |
 | gated-8 | `bash .ci/run` in a clean clone with an empty environment apart from PDK_ROOT and PATH, and an empty HOME, 8 cores, 23 December 2026 |
 | gated-2 | the same under `taskset -c 0,1`, 23 December 2026 |
 | release-bridge, release-dashu | `signoff run signoff/dashu_bridge.toml --release` and `signoff run signoff/dashu.toml --release` in the working tree, 23 December 2026 |
@@ -354,7 +410,7 @@ run named in this README and in doc/ on 22 December 2026.
 | layout/ | the Magic script of dashu_bridge, its picture script and the finger merge |
 | model/ | the real-number model of the core and its load |
 | flow/ | the stock flow's configuration, constraints and hooks for the sequencer, its script and the script that reads its reports |
-| benches/ | ngspice decks, the bench fixture, the co-simulation wrapper, the transducer model, the model's characterisation decks and the sequencer's Icarus benches (benches/logic/) |
+| benches/ | ngspice decks, the power bench's fixtures (with and without the trim pair) and the macro's assembly, the co-simulation wrapper, the transducer model, the model's characterisation decks and the sequencer's Icarus benches (benches/logic/) |
 | scripts/ | Tcl measurement post scripts and command benches, the routed netlist's SPICE writer, the shunt array generator, the load variants, the datasheet generator and plots, the crossings table |
 | tests/ | tcltest known-answer cases of the measurements and the model with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | both configurations, copies of the locked limits and the pending list |
