@@ -3,6 +3,7 @@
 .include transducer.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../ip/dashu_core.spice
+.include ../ip/dashu_trim_pair.spice
 
 * leaf blocks; a sign-off configuration that lists a block supplies its own view and drops these copies
 .include ../ip/dashu_bridge.spice

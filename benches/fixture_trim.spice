@@ -9,9 +9,8 @@ xbuf_en bias_en en_src vdd_bench 0 sg13g2_buf_1
 xbuf_p phase_p pp_src vdd_bench 0 sg13g2_buf_1
 xbuf_n phase_n pn_src vdd_bench 0 sg13g2_buf_1
 
-* each copy's rising edge held until the other's output has fallen
-xtrim_p phase_p trim_n on_trim0 on_trim1 on_trim2 trim_p vdd 0 dashu_on_trim
-xtrim_n phase_n trim_p on_trim0 on_trim1 on_trim2 trim_n vdd 0 dashu_on_trim
+* on-time trim pair, then the core
+xtrim phase_p phase_n on_trim0 on_trim1 on_trim2 trim_p trim_n vdd 0 dashu_trim_pair
 xcore bias_en trim_p trim_n out vdd vhv 0 dashu_core
 
 * load current meter, then the transducer

@@ -56,8 +56,7 @@ xbuf_p phase_p_seq pp_src vdd_seq 0 sg13g2_buf_1
 xbuf_n phase_n_seq pn_src vdd_seq 0 sg13g2_buf_1
 xsequencer_supply vdd_seq 0 cparasitic c=1.8p
 xswitch en rst_n phase_p_seq phase_n_seq bias_en vdd_seq rst_seq_n phase_p phase_n vdd 0 dashu_power_switch
-xtrim_p phase_p trim_n on_trim0 on_trim1 on_trim2 trim_p vdd 0 dashu_on_trim
-xtrim_n phase_n trim_p on_trim0 on_trim1 on_trim2 trim_n vdd 0 dashu_on_trim
+xtrim phase_p phase_n on_trim0 on_trim1 on_trim2 trim_p trim_n vdd 0 dashu_trim_pair
 xcore bias_en trim_p trim_n out vdd vhv 0 dashu_core
 vload out load 0
 xload load 0 dashu_transducer vcm=0 vc3=0 im=0 i3=0

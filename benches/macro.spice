@@ -25,10 +25,8 @@ xbuf_n phase_n_seq pn_src vdd_seq 0 sg13g2_buf_1
 vswitch vdd vdd_switch 0
 xswitch en rst_n phase_p_seq phase_n_seq bias_en vdd_seq rst_seq_n phase_p phase_n vdd_switch 0 dashu_power_switch
 
-* on-time trim pair, each copy's rising edge held until the other's output
-* has fallen, then the core
-xtrim_p phase_p trim_n on_trim0 on_trim1 on_trim2 trim_p vdd 0 dashu_on_trim
-xtrim_n phase_n trim_p on_trim0 on_trim1 on_trim2 trim_n vdd 0 dashu_on_trim
+* on-time trim pair, then the core
+xtrim phase_p phase_n on_trim0 on_trim1 on_trim2 trim_p trim_n vdd 0 dashu_trim_pair
 xcore bias_en trim_p trim_n out vdd vhv 0 dashu_core
 
 * load current meter, then the transducer

@@ -4,8 +4,8 @@
 # CASE.txt holds lines "element value" (c0, rm, lm, cm, r3, l3, c3) and
 # # comments. FOLDER gets the transducer with those values, copies of the
 # power deck and its trim fixture that include it, and variant.toml, the
-# sign-off configuration that runs them with `signoff sim`. CODE (0 to 7, default 0)
-# is the on-time trim the deck copy runs.
+# sign-off configuration that runs them with `signoff sim`. CODE (0 to 7,
+# default 0) is the on-time trim the deck copy runs.
 source [file join [file dirname [info script]] model_measure.tcl]
 source [file join [file dirname [info script]] bench_deck.tcl]
 

@@ -42,12 +42,13 @@ set since [clock milliseconds]
 set model_folder [file join $work model]
 set binary [characterise::compile $model_folder]
 set cycles 40
+set search_all [expr {$corner eq "tt"}]
 array set search {}
 foreach case $spread {
     lassign $case name stated changes
     set load [dict merge $nominal $changes]
     set voltages [dict create]
-    foreach code [expr {$corner eq "tt" ? $codes : [list $stated]}] {
+    foreach code [expr {$search_all ? $codes : [list $stated]}] {
         set run ${name}_code$code
         set parameter_file [file join $model_folder $run.txt]
         characterise::write_parameters $parameter_file [model::parameters $vhv $vdd [dict get $blocks switch] \
@@ -76,7 +77,8 @@ foreach case $spread {
     }
     set search($name,choice) $choice
 }
-puts "model runs, [llength [array names search *,voltages]] cases at [llength [dict keys $voltages]] code(s) each, $cycles cycles: [elapsed $since] s"
+puts "model runs, [llength $spread] cases at [expr {$search_all ? "all [llength $codes] codes" : "the stated code"}],\
+    $cycles cycles: [elapsed $since] s"
 
 # The transistors
 #
@@ -141,7 +143,7 @@ foreach case $spread {
 puts ""
 
 # The host's code is chosen at tt and held at every other corner
-if {$corner ne "tt"} {
+if {!$search_all} {
     puts "At $corner the model ran the stated codes alone (-: not run), because the host's code is chosen at tt."
 }
 

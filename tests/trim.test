@@ -106,10 +106,15 @@ set swaps {fixture.spice fixture_trim.spice}
 set deck [bench_deck::expand [file join $root benches power.sp] {} $swaps]
 
 test deck-pair-1 "the power bench itself leaves the trim pair out" -body {
-    llength [lsearch -all -regexp [bench_deck::expand [file join $root benches power.sp] {}] {dashu_on_trim$}]
+    llength [lsearch -all -regexp [bench_deck::expand [file join $root benches power.sp] {}] \
+        {dashu_on_trim$|dashu_trim_pair$}]
 } -result 0
-test deck-pair-2 "the trim fixture puts both copies in, cross-connected" -body {
-    lmap line [lsearch -all -inline -regexp $deck {dashu_on_trim$}] {lrange $line 1 2}
+test deck-pair-2 "the trim fixture puts the pair in, between the phase buffers and the core" -body {
+    lmap line [lsearch -all -inline -regexp $deck {dashu_trim_pair$|dashu_core$}] {lrange $line 1 end-1}
+} -result {{phase_p phase_n on_trim0 on_trim1 on_trim2 trim_p trim_n vdd 0} {bias_en trim_p trim_n out vdd vhv 0}}
+test deck-pair-3 "the pair's two copies are cross-connected" -body {
+    set pair [split [bench_deck::read_text [file join $root ip dashu_trim_pair.spice]] \n]
+    lmap line [lsearch -all -inline -regexp $pair {dashu_on_trim$}] {lrange $line 1 2}
 } -result {{phase_p trim_n} {phase_n trim_p}}
 
 proc changed {before after} {

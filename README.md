@@ -406,7 +406,7 @@ December 2026.
 
 | Path | Contents |
 |---|---|
-| ip/ | one subcircuit a block, `dashu_core` (the hierarchy of the analog core), the power switch and the sequencer's RTL |
+| ip/ | one subcircuit a block, `dashu_core` (the hierarchy of the analog core), `dashu_trim_pair` (the trim's two cross-connected copies), the power switch and the sequencer's RTL |
 | layout/ | the Magic script of dashu_bridge, its picture script and the finger merge |
 | model/ | the real-number model of the core and its load |
 | flow/ | the stock flow's configuration, constraints and hooks for the sequencer, its script and the script that reads its reports |
