@@ -329,8 +329,12 @@ trim pair take 75 to 84 s each. Both budgets are missed and stand in
 signoff/pending with the three attempts that doc/failures.rst records. The
 plan's budget of 2.5 min a power run and 8 min a burst run holds. On 2 cores
 the rows took 82.9 min and the faults 15.8 min, over the 100 minutes that
-the plan sets for 2 cores once the package is in. Run gated-8, before the
-trim, took 21 min 48 s on 8 cores and run gated-2 61 min 25 s on 2.
+the plan sets for 2 cores once the package is in. On the last commit, which
+makes the trim pair one hierarchy cell and changes no figure, the whole run
+took 40 min 10 s on 8 cores (run pair-8), with the trim bench at 12.6 to
+14.2 min a corner; the 2-core time was not measured again. Run gated-8,
+before the trim, took 21 min 48 s on 8 cores and run gated-2 61 min 25 s on
+2.
 
 ## Runs
 
@@ -341,6 +345,7 @@ December 2026.
 
 | Run | Command |
 |---|---|
+| pair-8 | `bash .ci/run` in a clean clone of main after the trim pair became one hierarchy cell (dashu_trim_pair), with the same environment, 8 cores: 40 min 10 s, every figure equal to run split-8's |
 | split-8 | `bash .ci/run` in a clean clone of the commit that put the trim pair beside the core, with an empty environment apart from PDK_ROOT and PATH, and an empty HOME, 8 cores |
 | split-2 | the same under `taskset -c 0,1` |
 | split-power-tt, split-model-tt, split-interlock-tt, split-trim-tt, split-wake-ss_cold, split-burst-ss_cold, split-pd-ss_cold | `signoff sim` of the power, model, interlock and trim benches at tt and of the wake, burst and powerdown benches at ss_cold, `--samples 0`, one thread each, seven at once, on the same commit |
