@@ -240,7 +240,7 @@ datasheet-schematic: extracted
 datasheet: plot-tools
 	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) doc/datasheet_template.rst doc/datasheet.rst
 	tclsh scripts/datasheet_plots.tcl build/signoff/dashu/spec/power/tt/power.dat \
-	  build/signoff/dashu/spec/wake/tt/wake_low_after.dat doc/steady_tt.png doc/wake_tt.png
+	  build/signoff/dashu/spec/wake/tt/low_after/wake_low_after.dat doc/steady_tt.png doc/wake_tt.png
 	tclsh scripts/model_plot.tcl build/signoff/dashu/spec/model/tt/model doc/model_train_tt.png
 
 clean:

@@ -15,3 +15,4 @@
 .include ../ip/dashu_shunt_cap.spice
 .include ../ip/dashu_power_switch.spice
 .include ../ip/dashu_on_trim.spice
+.include ../ip/dashu_decap.spice

@@ -29,6 +29,9 @@ xswitch en rst_n phase_p_seq phase_n_seq bias_en vdd_seq rst_seq_n phase_p phase
 xtrim phase_p phase_n on_trim0 on_trim1 on_trim2 trim_p trim_n vdd 0 dashu_trim_pair
 xcore bias_en trim_p trim_n out vdd vhv 0 dashu_core
 
+* damped decoupling of the control rails
+xdecap vdd 0 dashu_decap
+
 * load current meter, then the transducer
 vload out load 0
 xload load 0 dashu_transducer vcm={vcm} vc3={vc3} im={im} i3={i3}

@@ -73,6 +73,8 @@ Pins
 ``clk``. They are sampled on the clock edge that starts the last quarter of
 each burst or park, so a burst or park keeps the length it started with. A
 1 kHz train at 20% duty is ``on_cycles`` = 196 and ``off_cycles`` = 786.
+A burst runs from its last N quarter straight into the park with N held,
+so it ends with no switching edge.
 
 Operating conditions
 --------------------
@@ -264,6 +266,14 @@ At vhv 3.6 V every on HV gate sees 3.6 V. The SG13G2 Process Specification
 breakdown of at least 5.3 V. The kit characterises its own I/O cells, built
 on the same devices, up to 3.6 V (its fast Liberty corner at 1.32 V and
 3.6 V), so we take 3.3 V plus 10% as the operating range.
+
+The wake bench runs through the stated package (1 nH and 0.1 ohm a pad,
+three pads for vhv and vss, one for vdd), where the park's hard edge rings
+on the bonds. There the largest HV |Vds| is 4.04 V and |Vgs| 3.61 V at
+ff_hot, measured against vss inside the macro (run pkg-corners), under the
+5.3 V breakdown. Inside the macro, vss moves by at most 0.212 V against the
+board's ground, vdd less vss stays above 82.0% of vdd and vhv less vss
+within 7.9% of vhv, all at ff_hot.
 
 @voltages@
 

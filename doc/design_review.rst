@@ -584,17 +584,35 @@ names. Runs named here are listed in the README.
      - The plan's stated package in the benches that see hard edges, several
        supply pads, damped decoupling inside the macro if the budgets need
        it, and rows on the internal supplies.
-     - Open: not built. The package, the wake bench through it and the rows
-       on the internal supplies are the next issue's work, and no bench
-       covers the finding yet.
+     - Fixed. The wake bench runs through the stated package
+       (benches/package.spice, three pads for vhv and vss and one for vdd,
+       1 nH and 0.1 ohm each) at every corner, with damped decoupling
+       between vdd and vss inside (dashu_decap, about 95 pF behind 3.4 ohm).
+       Own rows wake_vss_bounce, wake_vdd_inside and wake_vhv_inside hold at
+       every corner in run pkg-corners: vss inside at most 0.212 V against
+       the board's ground, vdd less vss inside at least 82.0% of vdd and vhv
+       inside within 7.9%, all at ff_hot. The largest HV device voltages
+       with the ringing are 4.04 V drain-source and 3.61 V gate-source at
+       ff_hot. Still open: the run of the routed sequencer's cells and the
+       power switch through the recorded internal supply (own row
+       state_upsets) is not built. Its first cut stopped with "timestep too
+       small" at a clock buffer, and the row stands in signoff/pending.
    * - R30
      - Every burst ends with a dead quarter and then the park's N quarter,
        so N turns on hard from vhv once a burst, about 7 nJ and a peak near
        2 A.
      - minor
      - The burst's last N quarter runs straight into the park with N held.
-     - Open: not built. The sequencer is unchanged since that review, and
-       the logic bench has no case on it yet.
+     - Fixed in the sequencer's RTL. The logic bench checks on the RTL and
+       on the routed netlist that N is never off for a lone dead quarter
+       before the park (0 in run pkg-logic, 873 times on the first release's
+       sequencer in run pkg-logic-old),
+       and the planted fault_burst_end puts the old line back and fails the
+       logic_bench row. The model bench counts N turn-ons above 10% of vhv
+       after each burst's last P quarter in its 1 kHz train
+       (train_end_hard_n, 0 at tt in run pkg-model-tt), and the train rows
+       hold. A low ``en`` seen in the dead quarter after N still turns N on
+       hard once, at a power-down, as the review accepts.
    * - C1
      - The trim delays only the falling edge that starts each swing, so a
        channel's fundamental lags by about half the extension, and a phase

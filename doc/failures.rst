@@ -593,3 +593,34 @@ signoff/pending. What is left to try: start the trim bench's power runs
 from the model's steady state at the stated code instead of the five-cycle
 pre-run, which is 5.1 us of each run's 13.3 us, and share the static code
 decoding between the two copies.
+
+Wake bench through the package took 9 minutes
+---------------------------------------------
+
+With the stated package, the wake bench's four cases in one transient took
+8 min 53 s at tt (run pkg-first), against 2 min 5 s on ideal supplies and
+the plan's 3 minutes. Each case's bonds ring at their own instants, and in
+one matrix every case takes the time steps of all four. The single vdd bond
+also rang with the control rails near 110 MHz after every hard edge, about
+±50 mV for tens of nanoseconds. One case alone took 82 s, 44 s with an ideal
+100 pF behind 3.2 ohm from vdd to vss inside, and 47 s with the same from
+the kit's devices (run pkg-cases), where the four cases in one transient with it still took 5.3 min. The damped decoupling is now its own
+leaf, dashu_decap, in the macro's assembly, the wake bench runs each case in
+its own ngspice process, and its time step is at most 1 ns as in the other
+long benches. The four cases take 2 min 44 s at tt alone (run pkg-wake-tt)
+and 2.8 to 3.05 min a corner with four corners at once (run pkg-corners).
+The same decoupling hardly moves the dip itself (vdd less vss inside at
+least 83.8% of vdd at tt with or without it), since vss inside rises within
+half a nanosecond, faster than a capacitor behind the 1 nH vdd bond and its
+damping resistor can follow, but it lowers the vss bounce at tt from 0.191
+to 0.169 V and ends the ringing within a few nanoseconds.
+
+A digital node and a written vector with one name
+-------------------------------------------------
+
+The first run of the one-case wake deck wrote no table: wrdata stopped with
+"Option 'singlescale' not possible", because the co-simulation's event node
+``release`` and the written vector ``release`` (the reset release against
+vss inside) had one name and different lengths. The event node is now
+``release_d``.
+

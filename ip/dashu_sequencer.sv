@@ -76,12 +76,16 @@ module dashu_sequencer (
     end
   end
 
-  // Phases for the next quarter. The last quarter is N only between two park
-  // cycles. P also waits for the dead quarter in its register, so a count that
-  // changes at its sampling edge can cost a P quarter but never the dead one.
+  // Phases for the next quarter. N holds through every park quarter that
+  // does not follow a P quarter: a burst's last N quarter runs straight into
+  // the park with N held, so a burst ends with no switching edge, and only a
+  // P quarter cut by a low en goes through a dead quarter first. The last
+  // quarter of a park is dead when a burst follows. P also waits for the dead
+  // quarter in its register, so a count that changes at its sampling edge can
+  // cost a P quarter but never the dead one.
   always_comb begin
     phase_p_next = burst_next && quarter_next == QUARTER_P && !phase_n;
-    phase_n_next = quarter_next == QUARTER_N || (!burst_next && (quarter_next != QUARTER_LAST || !burst));
+    phase_n_next = quarter_next == QUARTER_N || (!burst_next && !phase_p);
   end
 
   always_ff @(posedge clk or negedge rst_n)

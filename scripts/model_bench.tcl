@@ -95,6 +95,27 @@ if {[llength $bursts] != $periods} {
     error "[llength $bursts] bursts in the train, not $periods"
 }
 
+# N turn-ons after a burst's last P quarter above 10% of vhv: a burst that
+# ends through a dead quarter turns N on hard at the park
+set end_hard 0
+foreach burst $bursts {
+    set last_p -1
+    set events [lindex $burst 1]
+    for {set index 0} {$index < [llength $events]} {incr index} {
+        if {[lindex $events $index 1] eq "p"} {
+            set last_p $index
+        }
+    }
+    if {$last_p < 0} {
+        error "the burst at [lindex $burst 0] has no P turn-on"
+    }
+    foreach event [lrange $events [expr {$last_p + 1}] end] {
+        if {[lindex $event 1] eq "n" && [lindex $event 2] > 10.0} {
+            incr end_hard
+        }
+    }
+}
+
 # The transistors
 #
 # The power bench as it stands, with the leaf blocks that the signoff
@@ -135,6 +156,7 @@ report vds_on_n_pct [dict get $steady vds_on_n_pct]
 report train_supply_mw [expr {1e3 * $train_supply}]
 report train_motional_mw [expr {1e3 * $train_motional}]
 report train_first_zvs_us [expr {1e6 * [measure::worst $zvs_times max]}]
+report train_end_hard_n $end_hard
 
 foreach name {efficiency_pct pout_mw ptotal_mw h3_dbc vds_on_pct ron_p_ohm ron_n_ohm delay_p_ns delay_n_ns} {
     report transistor_$name [dict get $transistors $name]

@@ -13,6 +13,12 @@ set releases {}
 set supplies {}
 set levels {}
 set released 0
+set bounces {}
+set rails {}
+set highs {}
+set packaged 0
+set drains {}
+set gates {}
 foreach path $paths {
     set case [file rootname [file tail $path]]
     set table [measure::read_table $path]
@@ -99,6 +105,51 @@ foreach path $paths {
         lappend levels $level
     }
 
+    # Supplies inside the package: vss inside against the board's ground,
+    # vdd less vss inside as a share of the board's vdd at the same instant,
+    # and vhv less vss inside against the board's vhv, over the whole run.
+    # A bench on ideal supplies writes no vss_in column.
+    if {[dict exists $table vss_in]} {
+        incr packaged
+        set bounce {}
+        set rail {}
+        set high {}
+        foreach g [measure::column $table vss_in] \
+                d [measure::column $table supply] b [measure::column $table vdd_board] \
+                h [measure::column $table vhv] c [measure::column $table vhv_board] {
+            if {$b <= 0 || $c <= 0} {
+                error "$case: a board supply at or below 0 V"
+            }
+            lappend bounce [expr {abs($g)}]
+            lappend rail [expr {100.0 * $d / $b}]
+            lappend high [expr {100.0 * abs($h - $c) / $c}]
+        }
+        measure::report ${case}_vss_bounce_v [measure::peak $bounce]
+        measure::report ${case}_vdd_inside_pct [measure::worst $rail min]
+        measure::report ${case}_vhv_inside_pct [measure::peak $high]
+        lappend bounces [measure::peak $bounce]
+        lappend rails [measure::worst $rail min]
+        lappend highs [measure::peak $high]
+    }
+
+    # Largest HV device voltages over the whole run, ringing included. Every
+    # HV device sits between vhv and vss, so beyond the supply only the switch
+    # node and the gates can raise one; the columns are against vss inside.
+    set out [measure::column $table out]
+    set high [measure::column $table vhv]
+    set vds [list [measure::peak $high] [measure::peak $out]]
+    foreach v $out h $high {
+        lappend vds [expr {$h - $v}]
+    }
+    set vgs [list [measure::peak [measure::column $table gn]]]
+    foreach g [measure::column $table gp] h $high {
+        lappend vgs [expr {$h - $g}]
+    }
+    measure::report ${case}_vds_max_v [measure::peak $vds]
+    measure::report ${case}_vgs_max_v [measure::peak $vgs]
+    lappend drains [measure::peak $vds]
+    lappend gates [measure::peak $vgs]
+
     lappend settles [expr {$settled - $start}]
     lappend finals $final
     lappend edges [expr {$edge - $start}]
@@ -120,4 +171,14 @@ if {$released > 0} {
     measure::report supply_ns [expr {1e9 * [measure::worst $supplies max]}]
     measure::report release_ns [expr {1e9 * [measure::worst $releases max]}]
     measure::report release_supply_pct [measure::worst $levels min]
+}
+measure::report vds_max_v [measure::peak $drains]
+measure::report vgs_max_v [measure::peak $gates]
+if {$packaged > 0} {
+    if {$packaged != [llength $paths]} {
+        error "only $packaged of [llength $paths] cases have the package columns"
+    }
+    measure::report vss_bounce_v [measure::peak $bounces]
+    measure::report vdd_inside_pct [measure::worst $rails min]
+    measure::report vhv_inside_pct [measure::peak $highs]
 }

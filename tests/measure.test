@@ -269,6 +269,23 @@ test wake-release-mixed "cases with and without the release columns fail togethe
     fails wake_post.tcl [file join $cases wake_release_a.dat] [file join $cases wake_slow.dat]
 } -result 1
 
+# Wake bench through the package: the worst supply figures from one case,
+# the largest device voltages from the other, in both orders.
+foreach {name order} {order-1 {wake_package_a.dat wake_package_b.dat} order-2 {wake_package_b.dat wake_package_a.dat}} {
+    test wake-package-$name "package figures, files in $order" -body {
+        set f [figures wake_post.tcl {*}[lmap file $order {file join $cases $file}]]
+        list [near [dict get $f vss_bounce_v] 0.2 0.0001] [near [dict get $f vdd_inside_pct] 80.0 0.01] \
+            [near [dict get $f vhv_inside_pct] 10.0 0.01] [near [dict get $f vds_max_v] 3.5 0.0001] \
+            [near [dict get $f vgs_max_v] 3.4 0.0001] [near [dict get $f release_ns] 49.0 0.05]
+    } -result {1 1 1 1 1 1}
+}
+test wake-package-no-board "a case with vss inside but without the board's vhv fails" -body {
+    fails wake_post.tcl [file join $cases wake_package_no_board.dat]
+} -result 1
+test wake-package-mixed "cases with and without the package columns fail together" -body {
+    fails wake_post.tcl [file join $cases wake_package_a.dat] [file join $cases wake_release_a.dat]
+} -result 1
+
 # Burst bench with rst_n pulsed late in a P quarter: the cycles before it
 # only, the overlap at the reset, and the larger excursion past either rail
 # whichever rail it is.

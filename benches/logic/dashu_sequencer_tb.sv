@@ -142,7 +142,10 @@ module dashu_sequencer_tb;
       IDLE: return 2'b01;
       WAKE, REST, HOLD:
       return quarter == 3 && carrier == length - 1 && next_mode == BURST ? 2'b00 : 2'b01;
-      BURST: return quarter == 0 ? 2'b10 : quarter == 2 ? 2'b01 : 2'b00;
+      // a burst's last N quarter runs straight into the park with N held
+      BURST:
+      return quarter == 0 ? 2'b10 : quarter == 2 ? 2'b01 :
+             quarter == 3 && carrier == length - 1 && next_mode != BURST ? 2'b01 : 2'b00;
       default: return 2'b00;
     endcase
   endfunction
@@ -229,6 +232,24 @@ module dashu_sequencer_tb;
 
   always @(posedge phase_p) if (armed) fork check_p_rise(); join_none
   always @(posedge phase_n) if (armed) fork check_n_rise(); join_none
+
+  // A burst ends with N held into the park, so N is never off for a lone
+  // dead quarter between two N quarters: that would be a hard N edge from
+  // the switch node at vhv. Only a low en seen by the synchroniser in the
+  // dead quarter after N, or a reset, may bring N back that soon.
+  int dead_before_park = 0;
+
+  task automatic check_n_return;
+    real risen;
+    risen = $realtime;
+    #(SETTLE);
+    if (rst_n !== 1'b0 && !low_seen && n_fall > p_fall && risen - n_fall < 1.5 * PERIOD) begin
+      dead_before_park++;
+      fail("N off for a lone dead quarter before the park");
+    end
+  endtask
+
+  always @(posedge phase_n) if (armed) fork check_n_return(); join_none
 
   // A reset goes to the park at once, so both phases off lasts no longer
   // than the reset's own edge.
@@ -641,6 +662,7 @@ module dashu_sequencer_tb;
     $display("P quarters with no dead quarter before them: %0d", dead_before_p);
     $display("N quarters with no dead quarter after a P quarter: %0d", dead_after_p);
     $display("P quarters after en low with no park between: %0d", park_skips);
+    $display("N off for a lone dead quarter before the park: %0d", dead_before_park);
     $display("wake-up: first P quarter at most %0.3f clocks after en or the reset's release", wake_worst / PERIOD);
     $display("logic.failures = %0d", failures);
     $finish;

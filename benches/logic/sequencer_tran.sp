@@ -43,7 +43,7 @@ set num_threads=1
 save v(phase_p) v(phase_n) v(en) v(half) i(vsup)
 tran 0.1n 13.1u 0 0.5n
 
-* edges in order from en: wake dead, two burst cycles, the park, the next P
+* edges in order from en: wake dead, two burst cycles, N held into the park, the next P
 meas tran en_up when v(en)=v(half) rise=1
 meas tran n_fall_1 when v(phase_n)=v(half) fall=1
 meas tran p_rise_1 when v(phase_p)=v(half) rise=1
@@ -54,14 +54,12 @@ meas tran p_rise_2 when v(phase_p)=v(half) rise=2
 meas tran p_fall_2 when v(phase_p)=v(half) fall=2
 meas tran n_rise_2 when v(phase_n)=v(half) rise=2
 meas tran n_fall_3 when v(phase_n)=v(half) fall=3
-meas tran n_rise_3 when v(phase_n)=v(half) rise=3
-meas tran n_fall_4 when v(phase_n)=v(half) fall=4
 meas tran p_rise_3 when v(phase_p)=v(half) rise=3
 let first_p_clocks = (p_rise_1 - en_up) * 3.928meg
-let burst_end_dead_clocks = (n_rise_3 - n_fall_3) * 3.928meg
-let park_dead_clocks = (p_rise_3 - n_fall_4) * 3.928meg
+let burst_end_n_clocks = (n_fall_3 - n_rise_2) * 3.928meg
+let park_dead_clocks = (p_rise_3 - n_fall_3) * 3.928meg
 let period_clocks = (p_rise_3 - p_rise_1) * 3.928meg
-print first_p_clocks burst_end_dead_clocks park_dead_clocks period_clocks
+print first_p_clocks burst_end_n_clocks park_dead_clocks period_clocks
 
 * both phases high
 let both = (v(phase_p) gt v(half)) * (v(phase_n) gt v(half))

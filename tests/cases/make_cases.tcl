@@ -368,6 +368,48 @@ wake_release_case wake_release_no_supply.dat 150e-9 148.5e-9 \
     {time en phase_p out iref gp gn vhv ihv release supply}
 wake_release_case wake_release_never.dat 150e-9 5e-6
 
+# Wake cases through the package: the release case a, with vss inside,
+# vdd less vss inside, both board supplies and vhv less vss inside. Each
+# disturbance lasts 1 ns. wake_package_a: vss inside at -0.2 V at 1.6 us,
+# vdd less vss inside 0.96 V (80% of the board's 1.2 V) at 1.7 us, vhv
+# inside 3.3 V (10% high) at 1.8 us. wake_package_b: +0.1 V, 1.08 V, 2.85 V,
+# and the switch node rings to 3.5 V at 2.5 us and the N gate to 3.4 V at
+# 2.6 us. So the worst supply figures come from a and the device voltages
+# from b. wake_package_no_board is a without the board's vhv.
+proc wake_package_case {name bounce dip high ring gate {columns {}}} {
+    global supply
+    set rows {}
+    for {set index 0} {$index <= 3000} {incr index} {
+        set t [expr {$index * 1e-9}]
+        set en [expr {$t < 100e-9 ? 0.0 : 1.2}]
+        set phase [expr {$t < 1.3e-6 ? 0.0 : 1.2}]
+        set iref [expr {$t < 100e-9 ? 0.0 : 5e-6 * (1 - exp(-($t - 100e-9) / 100e-9))}]
+        set out [expr {$t < 1.2e-6 ? $supply : 0.0}]
+        if {$index == 2500} {
+            set out $ring
+        }
+        set gn [expr {$index == 2600 ? $gate : 0.0}]
+        set seq [expr {$t < 110e-9 ? 0.0 : ($t > 150e-9 ? 1.2 : 1.2 * ($t - 110e-9) / 40e-9)}]
+        set x [expr {($t - 148.5e-9) / 1e-9}]
+        set up [expr {$x < -0.5 ? 0.0 : ($x > 0.5 ? 1.2 : 1.2 * ($x + 0.5))}]
+        set ground [expr {$index == 1600 ? $bounce : 0.0}]
+        set rail [expr {$index == 1700 ? $dip : 1.2}]
+        set vhv [expr {$index == 1800 ? $high : $supply}]
+        lappend rows [list $t $en $phase $out $iref $supply $gn $vhv 1e-6 $up $seq $rail $ground 1.2 $supply]
+    }
+    set header {time en phase_p out iref gp gn vhv ihv release vdd_seq supply vss_in vdd_board vhv_board}
+    if {[llength $columns]} {
+        set keep [lmap column $columns {lsearch $header $column}]
+        set header $columns
+        set rows [lmap row $rows {lmap index $keep {lindex $row $index}}]
+    }
+    write_table $name $header $rows
+}
+wake_package_case wake_package_a.dat -0.2 0.96 3.3 0.0 0.0
+wake_package_case wake_package_b.dat 0.1 1.08 2.85 3.5 3.4
+wake_package_case wake_package_no_board.dat -0.2 0.96 3.3 0.0 0.0 \
+    {time en phase_p out iref gp gn vhv ihv release vdd_seq supply vss_in vdd_board}
+
 # Burst cases with rst_n pulsed in a P quarter
 #
 # The burst of burst_late.dat, with the reset at 80% of the P quarter of the

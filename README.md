@@ -65,7 +65,9 @@ Run **split-8** is the whole `.ci/run` of 23 December 2026 on 8 cores, in a
 clean clone with an empty HOME: `signoff run signoff/dashu_bridge.toml`, then
 `signoff run signoff/dashu.toml`, which both end SIGNOFF PASS. signoff/pending
 holds the array, which is not built, and the two time budgets that CI still
-misses (see the run table). In the second, dashu_bridge is its capacitance-only
+misses (see the run table). Since then it also holds state_upsets, the
+sequencer's state through the recorded internal supply, which is not built
+yet. In the second, dashu_bridge is its capacitance-only
 extraction (fingers merged, see below), every other analog block is
 schematic with its wire estimates (the view "bridge extracted"), and the
 sequencer is co-simulated (wake, burst) or its routed netlist on
@@ -110,6 +112,9 @@ has been made since.
 | header_drop_hot | the same at 85 C (mV), own row | at most 50 | 38.4 | ss_cold and ss_hot, 85 C | 26.3 |
 | release_delay | enable to the sequencer's reset release (ns), own row | at most 100 | 54.1 | ss_hot | 25.9 |
 | wake_overlap | both switches on at wake-up (ns), own row | at most 0 | 0 | every corner | 0 |
+| wake_vss_bounce | vss inside against the board's ground, wake-up through the package (V), own row | at most 0.25 | 0.212 | ff_hot | 0.169 |
+| wake_vdd_inside | vdd less vss inside at any instant, share of vdd, the same (%), own row | at least 75 | 82.03 | ff_hot | 83.79 |
+| wake_vhv_inside | vhv less vss inside against vhv, the same (%), own row | at most 10 | 7.906 | ff_hot | 7.786 |
 | burst_overlap | both switches on, park into burst and a reset in a P quarter (ns), own row | at most 0 | 0 | every corner | 0 |
 | burst_reset_excursion | `out` beyond a rail after that reset (V), own row | at most 0.3 | 0.055 | ss_hot | 0.044 |
 | powerdown_gates | gate drive left on after power-down (V), own row | at most 0.1 | 1.3e−7 | ff_hot, 85 C | 8.5e−8 |
@@ -118,6 +123,7 @@ has been made since.
 | model_supply_power | model's supply power against its transistor run (%), own row | at most 2 | 0.11 | tt | 0.11 |
 | model_output_power | model's fundamental power against its transistor run (%), own row | at most 2 | 0.060 | tt | 0.060 |
 | model_train_zvs | first zero-voltage cycle after each burst's first edge, model's 1 kHz train (us), own row | at most 12 | 8.66 | tt, ss_cold, ss_hot | 8.66 |
+| model_train_end_edge | hard N turn-ons after a burst's last P quarter, model's 1 kHz train, own row | at most 0 | | | 0 |
 | trim_step_min | shortest step from one trim code to the next (ns), own row | at least 8.255 | 9.14 | ff_hot | 11.14 |
 | trim_step_max | longest step (ns), own row | at most 17.145 | 16.74 | ss_hot | 13.88 |
 | trim_code0_rise | code 0, phase to trim output, rising (ns), own row | at most 2 | 0.374 | ss_cold | 0.220 |
@@ -166,6 +172,25 @@ among it (benches/macro.spice). The sequencer's own supply power in a burst is a
 left out of the power bench's total: 3.70 uW at tt and 2.90 uW at ss_hot on
 its routed netlist (runs seqpower-routed-tt and seqpower-routed-ss_hot),
 about 0.02 point of efficiency.
+
+The wake bench feeds the macro through the stated package
+(benches/package.spice), because the park and the first cycles are
+hard-switched and draw up to 0.89 A from vhv at ff_hot. Each supply pad is
+1 nH in series with 0.1 Ω, with three pads for vhv and for vss and one for
+vdd. The board's supplies are ideal beyond the pads, and the transducer and
+the host's drivers return to the board's ground, so the macro's inputs see
+vss inside move under them. Inside the macro, dashu_decap (about 95 pF of
+thick-oxide gate behind 3.4 Ω) damps the ring of the vdd bond with the
+control rails. The rows wake_vss_bounce, wake_vdd_inside and wake_vhv_inside
+above, and the largest HV device voltages with the ringing (4.04 V |Vds| and
+3.61 V |Vgs| at ff_hot, 3.76 V and 3.31 V at tt), come from run pkg-corners
+until the next CI run is recorded. The power, burst, powerdown and trim
+benches stay on ideal supplies. In steady state the switches turn on at
+close to zero volts and the supply current is nearly sinusoidal, and the
+plan (Architecture, Supply network) gives vhv inside 3.25 to 3.32 V once a
+burst has settled with three bonds per net, under 2% of movement. That
+figure is the plan's own, and the burst bench has not been run through the
+package here.
 
 Other figures of run split-8 at tt: Ron 1.42 Ω (P) and 1.44 Ω (N), P minus N
 delay −0.034 ns, largest HV |Vds| 3.30 V and |Vgs| 3.31 V in the power bench
@@ -298,7 +323,8 @@ Other targets:
 
 ## Run table
 
-Every bench steps at most 0.5 ns and runs one ngspice thread. Minutes per
+Every bench steps at most 0.5 ns (the wake bench 1 ns) and runs one ngspice
+thread. Minutes per
 run are wall-clock times of single runs in run split-8, where eight runs
 share eight cores, taken from each run folder's files. The power bench runs
 the bridge as its merged extraction.
@@ -306,7 +332,7 @@ the bridge as its merged extraction.
 | Bench | Steps | Simulated | Runs per CI | Minutes per run |
 |---|---|---|---|---|
 | power | pre-run of five cycles from the stated state, then four settling and four measured from the fitted one; the core without the trim pair | 5.1 + 8.2 us | 48 in dashu.toml (4 corners at their own vhv and at 3.0 V, 20 mismatch samples each at tt and ss_hot), 4 in dashu_bridge.toml, 4 for fault_shunt_units, 1 in each model run | 0.73 (at most 0.90) |
-| wake | 4 cases in one transient: `out` held high and low, the clock's first edge just after and just before the sequencer's reset release, four co-simulated sequencers, power switches and trim pairs | 3 us | 4, and 4 for fault_startup_cut | 2.80 (at most 3.27) |
+| wake | command: 4 cases through the package, one ngspice run each: `out` held high and low, the clock's first edge just after and just before the sequencer's reset release; a co-simulated sequencer, the power switch, the trim pair and the decoupling in each; steps of at most 1 ns | 4 × 3 us | 4, and 4 for fault_startup_cut | 2.73 alone at tt (run pkg-wake-tt); 2.80 to 3.05 with four corners at once (run pkg-corners) |
 | burst | whole circuit from `en` with the co-simulated sequencer, the power switch and the trim pair, about 32 carrier cycles, then `rst_n` pulsed late in a P quarter | 34 us | 4 | 7.03 (at most 7.33) |
 | powerdown | command: 7 core cases (`en` low, and vdd lost with vhv held, phases frozen in P, the park and a dead quarter, and vhv with no vdd), the routed sequencer behind the header with `en` low, clock running and stopped, and vdd lost, and the sequencer woken through its first P quarter | 7 × 5 us + 3 × 0.26 us + 1.40 us | 5 (4 at 85 C and ss_cold at 0 C for header_drop) | 7.47 (at most 8.07) |
 | startup | fast and slow vhv ramps together | 14.5 us | 4 | 0.28 |
@@ -316,6 +342,13 @@ the bridge as its merged extraction.
 | trim | command: the model's block decks and the trim block's bench, the model on the 9 transducers of the spread (all 8 codes at tt, the stated code at ss_hot and ff_hot, 40 cycles each), and 9 transistor power runs with the trim pair at the stated codes | 9 × (5.1 + 8.2) us | 3 (tt, ss_hot and ff_hot at vhv 3.0 V) | 13.7 (at most 14.7) |
 | logic | command: Icarus testbench and reset test on the RTL and the routed netlist | | 1, and 1 for fault_dead_quarter (with the stock flow) | 0.17 |
 | flow | command: the stock flow's reports (the flow itself runs in `make flow`, about 1.3 min) | | 1 | 0.02 |
+
+The package costs the wake bench little once each case runs alone. At tt
+the bench took 2 min 5 s on ideal supplies (run pkg-base-tt), 8 min 53 s
+through the package with its four cases in one transient (run pkg-first),
+and 2 min 44 s as four runs with the decoupling (run pkg-wake-tt), so the
+four CI runs and the four of fault_startup_cut cost about the same as
+before. doc/failures.rst has the steps between.
 
 The whole `.ci/run` in a clean clone (drawing, extraction, the stock flow,
 unit tests and both configurations with their six faults) took 39 min 15 s
@@ -345,6 +378,13 @@ December 2026.
 
 | Run | Command |
 |---|---|
+| pkg-base-tt | `signoff sim` of the wake bench at tt, `--samples 0 -j 1`, on ideal supplies, before the package, 23 December 2026 |
+| pkg-first | the same through the package, the four cases still in one transient |
+| pkg-cases | ngspice on the deck of run pkg-first cut to the case high_after, as it was, with an ideal 100 pF behind 3.2 Ω from vdd to vss inside, with the same and 1 nF behind 0.5 Ω from vhv to vss inside, and with dashu_decap's devices, one thread each, several at once; and the four cases with dashu_decap in one transient |
+| pkg-wake-tt | `signoff sim` of the wake bench at tt, `--samples 0 -j 1`, one ngspice run a case, with the decoupling |
+| pkg-corners | the same at the four corners, `-j 4`, beside other runs |
+| pkg-logic, pkg-logic-old | `tclsh scripts/logic_bench.tcl` on the sequencer whose burst ends with N held, on the RTL and the routed netlist; the logic testbench alone on the first release's sequencer RTL |
+| pkg-model-tt | `signoff sim` of the model bench at tt, `--samples 0 -j 1`, with the new sequencer |
 | pair-8 | `bash .ci/run` in a clean clone of main after the trim pair became one hierarchy cell (dashu_trim_pair), with the same environment, 8 cores: 40 min 10 s, every figure equal to run split-8's |
 | split-8 | `bash .ci/run` in a clean clone of the commit that put the trim pair beside the core, with an empty environment apart from PDK_ROOT and PATH, and an empty HOME, 8 cores |
 | split-2 | the same under `taskset -c 0,1` |
