@@ -31,6 +31,7 @@ unit: tools
 	tclsh tests/measure.test
 	tclsh tests/model.test
 	tclsh tests/trim.test
+	tclsh tests/state.test
 
 # every configuration in signoff/, the drawn bridge first
 signoff: extracted cosim flow sequencer
@@ -147,6 +148,17 @@ bridge-latchup: layout
 bridge-antenna: layout
 	mkdir -p build/drc
 	$(KIT_DRC) --path=$(BRIDGE_GDS) --topcell=dashu_bridge --run_dir=build/drc/antenna --mp=1 --antenna_only
+
+# the internal supply record of the state bench (tests/cases/internal_supply.txt),
+# from the wake bench's cases at CORNER, the worst corner unless named. The
+# cases are found whether the run keeps them in one folder or one a case.
+WAKE_RUN = build/signoff/dashu.sim.wake/spec/wake/$(CORNER)
+
+.PHONY: supply-record
+supply-record: CORNER = ff_hot
+supply-record: extracted cosim
+	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0
+	tclsh scripts/supply_record.tcl --corner $(CORNER) $$(find $(WAKE_RUN) -maxdepth 2 -name 'wake_*.dat' | sort)
 
 # Icarus copy of the kit's cell models, for the sequencer's benches and co-simulation
 .PHONY: cells

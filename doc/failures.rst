@@ -624,3 +624,20 @@ The first run of the one-case wake deck wrote no table: wrdata stopped with
 vss inside) had one name and different lengths. The event node is now
 ``release_d``.
 
+State bench stops at a clock edge
+---------------------------------
+
+The first cut of the state bench (the routed sequencer's transistor
+netlist and the power switch, their rails following the wake bench's record
+of vdd and vss inside) stopped with "Timestep too small" at the node inside
+the host's clock buffer (xbuf_clk.net1), on a rising clock edge at 1.31 us
+or 0.80 us of bench time, in the recorded run and with plain DC rails alike
+(runs state-try), so the record is not the cause. It also took 5.8 to 7.2
+min against the 4 minutes aimed at. Not yet tried: the clock straight from
+its source, other solver options and a shorter window. The row stands in
+signoff/pending. The same runs showed that scripts/bench_deck.tcl looked for
+"timestep too small" in lower case only, while ngspice writes "Timestep too
+small", so a deck run by a command bench that aborted that way passed the
+check and was caught only by its post script. The check now ignores case and
+also reads "simulation(s) aborted".
+

@@ -103,7 +103,7 @@ proc bench_deck::run {deck name {transform {}} {swaps {}}} {
         error "ngspice failed on $name ($message), see $log"
     }
     set text [read_text $log]
-    foreach pattern {{(?n)^Error} {(?n)^\s*Simulation interrupted} {timestep too small}} {
+    foreach pattern {{(?n)^Error} {(?n)^\s*Simulation interrupted} {(?i)timestep too small} {(?i)simulation\(s\) aborted}} {
         if {[regexp $pattern $text]} {
             error "ngspice reported an error on $name, see $log"
         }

@@ -320,6 +320,7 @@ Other targets:
 | `make load-power LOAD=tests/cases/load_rm_low.txt CORNER=tt ON_TRIM=0` | the power bench on a transducer with element values changed by a case file, at a trim code, outside CI |
 | `make crossings` | each block's shortest bench at the 14 crossings, then doc/crossings.rst; outside CI |
 | `make shunt UNITS=141` | writes ip/dashu_shunt_cap.spice |
+| `make supply-record CORNER=ff_hot` | the wake bench at a corner, then tests/cases/internal_supply.txt, the record of vdd and vss inside for the state bench (first cut, outside the sign-off) |
 
 ## Run table
 
@@ -384,6 +385,7 @@ December 2026.
 | pkg-wake-tt | `signoff sim` of the wake bench at tt, `--samples 0 -j 1`, one ngspice run a case, with the decoupling |
 | pkg-corners | the same at the four corners, `-j 4`, beside other runs |
 | pkg-logic, pkg-logic-old | `tclsh scripts/logic_bench.tcl` on the sequencer whose burst ends with N held, on the RTL and the routed netlist; the logic testbench alone on the first release's sequencer RTL |
+| state-try | `signoff sim` of the first cut of the state bench at tt on the development record, with steps of at most 0.5 ns and 1 ns, and its recorded run by hand with 1 ns clock ramps, without the breakpoint source, on plain DC rails and without rshunt |
 | pkg-model-tt | `signoff sim` of the model bench at tt, `--samples 0 -j 1`, with the new sequencer |
 | pair-8 | `bash .ci/run` in a clean clone of main after the trim pair became one hierarchy cell (dashu_trim_pair), with the same environment, 8 cores: 40 min 10 s, every figure equal to run split-8's |
 | split-8 | `bash .ci/run` in a clean clone of the commit that put the trim pair beside the core, with an empty environment apart from PDK_ROOT and PATH, and an empty HOME, 8 cores |
