@@ -67,7 +67,13 @@ clean clone with an empty HOME: `signoff run signoff/dashu_bridge.toml`, then
 holds the array, which is not built, and the two time budgets that CI still
 misses (see the run table). Since then it also holds state_upsets, the
 sequencer's state through the recorded internal supply, which is not built
-yet. In the second, dashu_bridge is its capacitance-only
+yet. Run **pkg-6** is the whole `.ci/run` of the commit that put the wake
+bench on the stated package and held N at a burst's end, in a clean clone
+with the same environment, on six cores (2 to 7) beside run pkg-2 on the
+other two. Both configurations end SIGNOFF PASS there, dashu.toml with its
+52 rows met and its six faults caught. The rows that this commit adds
+(wake_vss_bounce, wake_vdd_inside, wake_vhv_inside and model_train_end_edge)
+are taken from run pkg-6; the others are still listed from run split-8. In the second, dashu_bridge is its capacitance-only
 extraction (fingers merged, see below), every other analog block is
 schematic with its wire estimates (the view "bridge extracted"), and the
 sequencer is co-simulated (wake, burst) or its routed netlist on
@@ -123,7 +129,7 @@ has been made since.
 | model_supply_power | model's supply power against its transistor run (%), own row | at most 2 | 0.11 | tt | 0.11 |
 | model_output_power | model's fundamental power against its transistor run (%), own row | at most 2 | 0.060 | tt | 0.060 |
 | model_train_zvs | first zero-voltage cycle after each burst's first edge, model's 1 kHz train (us), own row | at most 12 | 8.66 | tt, ss_cold, ss_hot | 8.66 |
-| model_train_end_edge | hard N turn-ons after a burst's last P quarter, model's 1 kHz train, own row | at most 0 | | | 0 |
+| model_train_end_edge | hard N turn-ons after a burst's last P quarter, model's 1 kHz train, own row | at most 0 | 0 | every corner | 0 |
 | trim_step_min | shortest step from one trim code to the next (ns), own row | at least 8.255 | 9.14 | ff_hot | 11.14 |
 | trim_step_max | longest step (ns), own row | at most 17.145 | 16.74 | ss_hot | 13.88 |
 | trim_code0_rise | code 0, phase to trim output, rising (ns), own row | at most 2 | 0.374 | ss_cold | 0.220 |
@@ -155,7 +161,8 @@ and runs into its first P quarter at 3.928 MHz. The planted faults
 fault_shunt_units (spec:zvs), fault_shunt_units_model (spec:model_vds_on),
 fault_startup_cut (spec:wake_bias), fault_dead_quarter (spec:logic_bench),
 fault_trim_interlock (spec:trim_overlap) and fault_bridge_finger (lvs) are
-all caught in run split-8.
+all caught in run split-8, and these with fault_burst_end (spec:logic_bench,
+the burst's end through a dead quarter again) in run pkg-6.
 
 The power bench drives the core's phases from bench sources through kit
 buffers and leaves the power switch out, because its 49 transistors made the
@@ -183,8 +190,8 @@ vss inside move under them. Inside the macro, dashu_decap (about 95 pF of
 thick-oxide gate behind 3.4 Ω) damps the ring of the vdd bond with the
 control rails. The rows wake_vss_bounce, wake_vdd_inside and wake_vhv_inside
 above, and the largest HV device voltages with the ringing (4.04 V |Vds| and
-3.61 V |Vgs| at ff_hot, 3.76 V and 3.31 V at tt), come from run pkg-corners
-until the next CI run is recorded. The power, burst, powerdown and trim
+3.61 V |Vgs| at ff_hot, 3.76 V and 3.31 V at tt), come from run pkg-corners,
+and CI's run pkg-6 gave the same rows at every corner. The power, burst, powerdown and trim
 benches stay on ideal supplies. In steady state the switches turn on at
 close to zero volts and the supply current is nearly sinusoidal, and the
 plan (Architecture, Supply network) gives vhv inside 3.25 to 3.32 V once a
@@ -351,6 +358,13 @@ and 2 min 44 s as four runs with the decoupling (run pkg-wake-tt), so the
 four CI runs and the four of fault_startup_cut cost about the same as
 before. doc/failures.rst has the steps between.
 
+With the package and the fault_burst_end run added, the whole `.ci/run`
+took 45 min 41 s on six cores (2 to 7, run pkg-6) and 108 min 24 s on two
+(`taskset -c 0,1`, run pkg-2), the two at once, so neither ran on an idle
+machine and no run on all eight cores was made. On two cores the rows took
+84.5 min and the faults 20.1 min. In run pkg-6 the wake bench took 2.7 to
+3.05 min a corner and the trim bench 13.8 to 15.6.
+
 The whole `.ci/run` in a clean clone (drawing, extraction, the stock flow,
 unit tests and both configurations with their six faults) took 39 min 15 s
 on 8 cores (run split-8), against the 30-minute budget, and 102 min 37 s on
@@ -379,6 +393,8 @@ December 2026.
 
 | Run | Command |
 |---|---|
+| pkg-6 | `bash .ci/run` in a clean clone of the commit that added the state bench's first cut, with an empty environment apart from PDK_ROOT and PATH, an empty HOME and `taskset -c 2-7`, beside run pkg-2: 45 min 41 s, both configurations SIGNOFF PASS |
+| pkg-2 | the same under `taskset -c 0,1`: 108 min 24 s, both configurations SIGNOFF PASS |
 | pkg-base-tt | `signoff sim` of the wake bench at tt, `--samples 0 -j 1`, on ideal supplies, before the package, 23 December 2026 |
 | pkg-first | the same through the package, the four cases still in one transient |
 | pkg-cases | ngspice on the deck of run pkg-first cut to the case high_after, as it was, with an ideal 100 pF behind 3.2 Ω from vdd to vss inside, with the same and 1 nF behind 0.5 Ω from vhv to vss inside, and with dashu_decap's devices, one thread each, several at once; and the four cases with dashu_decap in one transient |
