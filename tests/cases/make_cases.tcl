@@ -11,18 +11,7 @@ set resistance 31.88
 set period [expr {4.0 / 3.928e6}]
 set omega [expr {2.0 * $pi / $period}]
 
-proc write_table {name header rows} {
-    set channel [open $name w]
-    puts $channel " [join $header {  }]"
-    foreach row $rows {
-        set fields {}
-        foreach value $row {
-            lappend fields [format %.9e $value]
-        }
-        puts $channel " [join $fields {  }]"
-    }
-    close $channel
-}
+source write_table.tcl
 
 # Ideal class DE switch node, angle zero at the P switch's turn-on.
 proc node {theta} {
@@ -340,7 +329,7 @@ write_table sequencer_running_no_share.dat {time ihv ivdd gp gn vhv} $rows
 # wake_release_b: the ramp ends at 130 ns (within 10% at 128 ns) and the
 # release is at 180.5 ns. So the worst supply delay (46.5 ns) and level come
 # from a, the worst release (81 ns) from b.
-proc wake_release_case {name ramp_end release {columns {}}} {
+proc release_rows {ramp_end release} {
     global supply
     set rows {}
     for {set index 0} {$index <= 3000} {incr index} {
@@ -354,13 +343,22 @@ proc wake_release_case {name ramp_end release {columns {}}} {
         set up [expr {$x < -0.5 ? 0.0 : ($x > 0.5 ? 1.2 : 1.2 * ($x + 0.5))}]
         lappend rows [list $t $en $phase $out $iref $supply 0.0 $supply 1e-6 $up $seq 1.2]
     }
-    set header {time en phase_p out iref gp gn vhv ihv release vdd_seq supply}
+    return $rows
+}
+
+# A table with only the named columns, or all of them
+proc write_columns {name header rows columns} {
     if {[llength $columns]} {
         set keep [lmap column $columns {lsearch $header $column}]
         set header $columns
         set rows [lmap row $rows {lmap index $keep {lindex $row $index}}]
     }
     write_table $name $header $rows
+}
+
+proc wake_release_case {name ramp_end release {columns {}}} {
+    write_columns $name {time en phase_p out iref gp gn vhv ihv release vdd_seq supply} \
+        [release_rows $ramp_end $release] $columns
 }
 wake_release_case wake_release_a.dat 150e-9 148.5e-9
 wake_release_case wake_release_b.dat 130e-9 180.5e-9
@@ -379,31 +377,20 @@ wake_release_case wake_release_never.dat 150e-9 5e-6
 proc wake_package_case {name bounce dip high ring gate {columns {}}} {
     global supply
     set rows {}
-    for {set index 0} {$index <= 3000} {incr index} {
-        set t [expr {$index * 1e-9}]
-        set en [expr {$t < 100e-9 ? 0.0 : 1.2}]
-        set phase [expr {$t < 1.3e-6 ? 0.0 : 1.2}]
-        set iref [expr {$t < 100e-9 ? 0.0 : 5e-6 * (1 - exp(-($t - 100e-9) / 100e-9))}]
-        set out [expr {$t < 1.2e-6 ? $supply : 0.0}]
+    set index 0
+    foreach row [release_rows 150e-9 148.5e-9] {
         if {$index == 2500} {
-            set out $ring
+            lset row 3 $ring
         }
-        set gn [expr {$index == 2600 ? $gate : 0.0}]
-        set seq [expr {$t < 110e-9 ? 0.0 : ($t > 150e-9 ? 1.2 : 1.2 * ($t - 110e-9) / 40e-9)}]
-        set x [expr {($t - 148.5e-9) / 1e-9}]
-        set up [expr {$x < -0.5 ? 0.0 : ($x > 0.5 ? 1.2 : 1.2 * ($x + 0.5))}]
-        set ground [expr {$index == 1600 ? $bounce : 0.0}]
-        set rail [expr {$index == 1700 ? $dip : 1.2}]
-        set vhv [expr {$index == 1800 ? $high : $supply}]
-        lappend rows [list $t $en $phase $out $iref $supply $gn $vhv 1e-6 $up $seq $rail $ground 1.2 $supply]
+        lset row 6 [expr {$index == 2600 ? $gate : 0.0}]
+        lset row 7 [expr {$index == 1800 ? $high : $supply}]
+        lset row 11 [expr {$index == 1700 ? $dip : 1.2}]
+        lappend row [expr {$index == 1600 ? $bounce : 0.0}] 1.2 $supply
+        lappend rows $row
+        incr index
     }
-    set header {time en phase_p out iref gp gn vhv ihv release vdd_seq supply vss_in vdd_board vhv_board}
-    if {[llength $columns]} {
-        set keep [lmap column $columns {lsearch $header $column}]
-        set header $columns
-        set rows [lmap row $rows {lmap index $keep {lindex $row $index}}]
-    }
-    write_table $name $header $rows
+    write_columns $name {time en phase_p out iref gp gn vhv ihv release vdd_seq supply vss_in vdd_board vhv_board} \
+        $rows $columns
 }
 wake_package_case wake_package_a.dat -0.2 0.96 3.3 0.0 0.0
 wake_package_case wake_package_b.dat 0.1 1.08 2.85 3.5 3.4

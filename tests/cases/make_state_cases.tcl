@@ -7,18 +7,7 @@ set first_edge 100e-9
 set stop 1.1e-6
 set step 1e-9
 
-proc write_table {name header rows} {
-    set channel [open $name w]
-    puts $channel " [join $header {  }]"
-    foreach row $rows {
-        set fields {}
-        foreach value $row {
-            lappend fields [format %.9e $value]
-        }
-        puts $channel " [join $fields {  }]"
-    }
-    close $channel
-}
+source write_table.tcl
 
 # Level of a signal that steps to high at each time of rises and back at
 # each of falls, with 1 ns ramps.
