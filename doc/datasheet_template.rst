@@ -134,8 +134,12 @@ once, through gates only. The sequencer sits on a supply of its own,
 ``en`` is low, so in power-down neither its leakage nor the running clock
 costs anything. Isolation gates hold its two phases low from the moment
 ``en`` falls, and its reset is held until ``vdd_seq`` is back. Hosts should
-drop ``en`` between bursts, because in the middle of a burst the motional
-current rings down through the body diodes for a few microseconds.
+drop ``en`` or pulse ``rst_n`` only between bursts. In the middle of a burst
+the motional current rings down through the body diodes for a few
+microseconds after ``en`` falls. After a reset, or a low on ``en`` shorter
+than that ring-down, the next burst starts while the current still rings, so
+its first P turn-on is hard and ``out`` goes beyond a rail through the body
+diodes.
 
 A low on ``en`` of any length is safe. Once the sequencer sees it, the
 bridge returns to the park (from a P quarter after one dead quarter), and

@@ -8,11 +8,12 @@ the drawn core added L1 to L3, and the review of the sequencer, its
 co-simulation and the model added Q1 to Q6. An independent review of the drawn
 core, the sequencer and the model added R18 to R28, and the review of the
 power-gated sequencer and the duty-ratio trim added T1 to T5, the review of
-the first release R29 and R30, and the review of the supply network and the
-phased channels C1 to C6. The table keeps each finding with the test or run
-that covers it and whether that has run. "Signoff" means the bench runs in
-every ``signoff run signoff/dashu.toml``, so in CI, at every corner the row
-names. Runs named here are listed in the README.
+the first release R29 and R30, the review of the supply network and the phased
+channels C1 to C6, and a later reading of the burst bench D1. The table keeps
+each finding with the test or run that covers it and whether that has run.
+"Signoff" means the bench runs in every ``signoff run signoff/dashu.toml``, so
+in CI, at every corner the row names. Runs named here are listed in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -661,6 +662,12 @@ names. Runs named here are listed in the README.
        the efficiency row on its whole extraction.
      - Open: the macro's assembly is not drawn, which comes after the
        phased channels.
+   * - D1
+     - After a reset or a short ``en`` low in a burst, the next burst's
+       first P turn-on is hard and ``out`` leaves a rail.
+     - minor
+     - The datasheet and README say so.
+     - Reading; the burst bench ends before the restart.
 
 The sequencer's power-down share
 --------------------------------

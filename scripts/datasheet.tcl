@@ -189,7 +189,7 @@ set wake [list \
     [row "Enable to first zero-voltage cycle" extracted burst first_zvs_us "" us "at most 25"] \
     [row "Both switches on at wake-up" extracted wake overlap_ns "" ns "0"] \
     [row "Both switches on, park into burst and reset in a P quarter" extracted burst overlap_ns "" ns "0"] \
-    [row "Switch node beyond a rail after a reset in a P quarter" extracted burst reset_excursion_v "" V "at most 0.3"] \
+    [row "Switch node beyond a rail during the park that a reset in a P quarter starts" extracted burst reset_excursion_v "" V "at most 0.3"] \
     [row "Header drop, sequencer waking" extracted powerdown header_drop_mv "" mV "at most 50 (ss_cold)"] \
     [row "Header drop, sequencer waking, 85 C" extracted powerdown header_drop_mv temp_85 mV "at most 50"] \
     [row "Reference 2 us after a vhv ramp" extracted startup iref_pct "" % "at least 90"] \

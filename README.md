@@ -122,7 +122,7 @@ has been made since.
 | wake_vdd_inside | vdd less vss inside at any instant, share of vdd, the same (%), own row | at least 75 | 82.03 | ff_hot | 83.79 |
 | wake_vhv_inside | vhv less vss inside against vhv, the same (%), own row | at most 10 | 7.906 | ff_hot | 7.786 |
 | burst_overlap | both switches on, park into burst and a reset in a P quarter (ns), own row | at most 0 | 0 | every corner | 0 |
-| burst_reset_excursion | `out` beyond a rail after that reset (V), own row | at most 0.3 | 0.055 | ss_hot | 0.044 |
+| burst_reset_excursion | `out` beyond a rail during the park that follows that reset (V), own row | at most 0.3 | 0.055 | ss_hot | 0.044 |
 | powerdown_gates | gate drive left on after power-down (V), own row | at most 0.1 | 1.3e−7 | ff_hot, 85 C | 8.5e−8 |
 | skew_mismatch | P minus N delay, 20 mismatch samples at tt and ss_hot (ns), own row | −4 to 4 | −0.072 | ss_hot | −0.063 to 0.007 |
 | model_vds_on | turn-on Vds in the model (% of vhv), own row | at most 10 | 4.069 | ss_hot | 3.175 |
