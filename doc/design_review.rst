@@ -663,10 +663,10 @@ README.
      - Open: the macro's assembly is not drawn, which comes after the
        phased channels.
    * - D1
-     - After a reset or a short ``en`` low in a burst, the next burst's
-       first P turn-on is hard and ``out`` leaves a rail.
+     - After a reset or short ``en`` low mid-burst, the next burst's first
+       P turn-on is hard and ``out`` leaves a rail.
      - minor
-     - The datasheet and README say so.
+     - Documented; the figure is stated for the park only.
      - Reading; the burst bench ends before the restart.
 
 The sequencer's power-down share

@@ -57,7 +57,7 @@ PDK_ROOT and FLOW_HOME name others. The tools `signoff`, `ngspice` (with its
 Icarus library for d_cosim), `magic`, `iverilog`, `yosys`, `openroad` and
 `klayout` come with the machine image; .ci/run checks that they are there.
 Both commands ran in a fresh clone with an empty environment apart from
-PDK_ROOT and PATH and an empty HOME (runs demo-split and split-8).
+PDK_ROOT and PATH and an empty HOME (runs demo-doc and doc-8).
 
 ## Results
 
@@ -365,6 +365,13 @@ machine and no run on all eight cores was made. On two cores the rows took
 84.5 min and the faults 20.1 min. In run pkg-6 the wake bench took 2.7 to
 3.05 min a corner and the trim bench 13.8 to 15.6.
 
+On the commit that renamed the datasheet's reset-excursion row, which
+changes no bench, the whole `.ci/run` took 39 min 36 s on all eight cores of
+an otherwise idle machine (run doc-8; rows 27.8 min, faults 8.9 min), over
+the 30-minute budget, and 96 min 47 s on two (`taskset -c 0,1`, run doc-2;
+rows 75.3 min, faults 18.2 min), within the 100 minutes that the plan sets
+for 2 cores.
+
 The whole `.ci/run` in a clean clone (drawing, extraction, the stock flow,
 unit tests and both configurations with their six faults) took 39 min 15 s
 on 8 cores (run split-8), against the 30-minute budget, and 102 min 37 s on
@@ -393,6 +400,9 @@ December 2026.
 
 | Run | Command |
 |---|---|
+| doc-8 | `bash .ci/run` in a clean clone of main at the commit that renamed the datasheet's reset-excursion row, with an empty environment apart from PDK_ROOT and PATH and an empty HOME, 8 cores, nothing else running, 24 December 2026: 39 min 36 s, both configurations SIGNOFF PASS |
+| demo-doc | `make demo` in a clean clone of the same commit as run doc-8, with the same environment, under `taskset -c 2-7` beside run doc-2: 6 min 9 s, the burst plot byte-identical to the committed one |
+| doc-2 | the same under `taskset -c 0,1`, after run doc-8, with `make demo` in another clean clone on cores 2 to 7 for its first 6 min: 96 min 47 s, both configurations SIGNOFF PASS |
 | pkg-6 | `bash .ci/run` in a clean clone of the commit that added the state bench's first cut, with an empty environment apart from PDK_ROOT and PATH, an empty HOME and `taskset -c 2-7`, beside run pkg-2: 45 min 41 s, both configurations SIGNOFF PASS |
 | pkg-2 | the same under `taskset -c 0,1`: 108 min 24 s, both configurations SIGNOFF PASS |
 | pkg-base-tt | `signoff sim` of the wake bench at tt, `--samples 0 -j 1`, on ideal supplies, before the package, 23 December 2026 |
